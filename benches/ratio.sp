@@ -1,0 +1,9 @@
+ratio: fast-to-slow frequency ratio
+.include circuits/tempfreq.spice
+.include benches/include/pair.sp
+
+.control
+let ratio = ffast/fslow
+echo "ratio = $&ratio"
+.endc
+.end

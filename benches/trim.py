@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# trim.py    two-point trim error over temperature
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import logging
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+REPO_ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO_ROOT))
+
+from tempfreq.measure import frequency, read_wrdata, rising_edges, window_codes  # noqa: E402
+from tempfreq.spice import replace_temp, run_deck                 # noqa: E402
+from tempfreq.trim import TEMPERATURES, trim_error                # noqa: E402
+
+WINDOW_BITS = 16
+log = logging.getLogger("trim")
+
+
+def label(temp):
+    return f"m{-temp}" if temp < 0 else f"{temp}"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set")
+    return value
+
+
+def deck_text(temp, header, netlist, top, body):
+    lines = [
+        f"* tempfreq trim bench at {temp} C",
+        replace_temp(header, temp).rstrip("\n"),
+        f".include {netlist}",
+        f".include {top}",
+        body.rstrip("\n"),
+    ]
+    if not re.search(r"^\s*\.end\s*$", body, re.IGNORECASE | re.MULTILINE):
+        lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def measure(temp, deck, folder, vdd):
+    output = run_deck(deck, folder)
+    time, value = read_wrdata(output)
+
+    # The first two periods start from a discharged capacitor
+    edges = rising_edges(time, value, vdd / 2)
+    if len(edges) < 3:
+        raise RuntimeError(f"{folder}: {len(edges)} rising edges, the sensor did not start")
+    f = frequency(time, value, vdd, edges[2])
+    log.info("%4d C  %.6f MHz  %s", temp, f / 1e6, folder)
+    return f
+
+
+def run(args):
+    work = Path(environment("SIGNOFF_DIR")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    logging.basicConfig(filename=work / "trim.log", filemode="w", level=logging.INFO,
+                        format="%(asctime)s %(levelname)s %(message)s")
+
+    try:
+        header = Path(environment("SIGNOFF_HEADER")).read_text()
+        netlist = Path(environment("SIGNOFF_NETLIST")).resolve(strict=True)
+        vdd = float(environment("SIGNOFF_VDD"))
+        log.info("process %s  vdd %g  seed %s  corner temp %s (not used, the bench sweeps its own)",
+                 os.environ.get("SIGNOFF_PROCESS"), vdd, os.environ.get("SIGNOFF_SEED"),
+                 os.environ.get("SIGNOFF_TEMP"))
+
+        top = Path(args.top).resolve(strict=True)
+        body = Path(args.body).resolve(strict=True).read_text()
+        calibration = json.loads(Path(args.calibration).read_text())
+        if calibration.get("window_bits") != WINDOW_BITS:
+            raise RuntimeError(f"{args.calibration} is fitted for another window than 2^{WINDOW_BITS}")
+        c0, c1 = float(calibration["c0"]), float(calibration["c1"])
+        log.info("curvature c0 %g  c1 %g from %s", c0, c1, args.calibration)
+
+        # Simulations
+        jobs = []
+        for temp in TEMPERATURES:
+            deck = deck_text(temp, header, netlist, top, body)
+            jobs.append((temp, deck, work / f"t_{label(temp)}", vdd))
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = [pool.submit(measure, *job) for job in jobs]
+            try:
+                frequencies = [future.result() for future in futures]
+            except Exception:
+                for future in futures:
+                    future.cancel()
+                raise
+
+        # Codes and trim
+        codes = [window_codes(f, WINDOW_BITS) for f in frequencies]
+        log.info("codes %s", codes)
+        error = trim_error([low for low, _ in codes], [high for _, high in codes], c0, c1)
+    except Exception:
+        log.exception("trim bench failed")
+        return 1
+
+    print(f"error_c = {error:.4f}")
+    for temp, f in zip(TEMPERATURES, frequencies):
+        print(f"f_mhz_{label(temp)} = {f / 1e6:.6f}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Two-point trim error over temperature")
+    parser.add_argument("--body", default=REPO_ROOT / "benches/include/sensor_tb.sp",
+                        help="bench body placed after the includes")
+    parser.add_argument("--top", default=REPO_ROOT / "circuits/tempfreq.spice",
+                        help="top-level subcircuit")
+    parser.add_argument("--calibration", default=REPO_ROOT / "calibration/curvature.json",
+                        help="curvature c0 and c1")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2,
+                        help="ngspice runs at once")
+    return run(parser.parse_args())
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+* ----------------------------------------------------------------------------
+* tf_ref.spice    temperature-dependent beta-multiplier reference
+* ----------------------------------------------------------------------------
+* a    PMOS mirror gate, drain of M1
+* b    PMOS cascode gate
+* c    gate of the NMOS pair
+* d    gate of the MOS resistor MR
+
+.subckt tf_ref vdd vss en chg chgb vc ibias a b c d
+
+* ----------------------------------------------------------------------------
+* Enable complement
+* ----------------------------------------------------------------------------
+* Both legs are stacked pairs because each holds vdd in one of the states.
+xinvp1  ninv  en    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u          $ logic, W <= 0.3 um
+xinvp2  enb   en    ninv  vdd  sg13_lv_pmos w=0.3u  l=0.13u          $ logic, W <= 0.3 um
+xinvn2  enb   en    ninvn vss  sg13_lv_nmos w=0.3u  l=0.13u          $ logic, W <= 0.3 um
+xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u          $ logic, W <= 0.3 um
+
+* ----------------------------------------------------------------------------
+* PMOS mirror and cascodes
+* ----------------------------------------------------------------------------
+xmp1    s1    a     vdd   vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ W/L 24, IC near 1 at 2 uA, VSG under 0.5 V at ss/-40 C
+xmc1    a     b     s1    vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ same as mirror so the cascode bias rule holds
+xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ 1:1 copy into the M2 branch
+xmc2    c     b     s2    vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ 1:1 cascode
+
+* Cascode bias
+* The quarter-W/L device runs at twice the branch current from a copy of MR,
+* which buys saturation margin for the mirror without changing its W/L.
+xmpb    b     b     vdd   vdd  sg13_lv_pmos w=12u   l=2u  ng=2       $ quarter of the mirror W/L
+xmrb    b     d     fb    vss  sg13_lv_nmos w=2.19u l=0.13u          $ 2x MR, feeds twice the branch current
+xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 4 uA
+
+* ----------------------------------------------------------------------------
+* NMOS pair and MOS resistor
+* ----------------------------------------------------------------------------
+* MR sits at minimum length because there the threshold is highest and falls
+* least with temperature. Longer MR leaves no running state at ff/125 C.
+xm1     a     c     f1    vss  sg13_lv_nmos w=0.37u l=10u            $ long, lowest VT, sets 2.1 uA at tt/27 C
+xf1     f1    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, blocks M1 leakage in power-down
+xm2     c     c     d     vss  sg13_lv_nmos w=17.76u l=10u ng=4      $ 48x M1, weak inversion, loop gain under 0.65
+xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold sets the loop voltage
+
+* ----------------------------------------------------------------------------
+* Charge source
+* ----------------------------------------------------------------------------
+* The copy is steered between vc and ground so that it never leaves saturation.
+* Both switches of a pair take the same gate signal, with opposite device
+* types, so the pair can never be open or shorted by a skew between chg and chgb.
+xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ 1:1 copy of the branch current
+xmc3    o3    b     s3    vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ cascode for output resistance
+xsp     vc    chgb  o3    vdd  sg13_lv_pmos w=1u    l=0.13u          $ steering, small charge injection
+xspd    o3    chgb  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u          $ dump while discharging
+
+* ----------------------------------------------------------------------------
+* Discharge sink
+* ----------------------------------------------------------------------------
+xmp4    s4    a     vdd   vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ 1:1 copy feeding the sink diode
+xmc4    e     b     s4    vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ cascode
+xne     e     e     vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ weak inversion, saturated at 0.15 V up to 125 C
+xns     o4    e     vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ 1:1 with the sink diode
+xsn     vc    chgb  o4    vss  sg13_lv_nmos w=1u    l=0.13u          $ steering
+xsnd    o4    chgb  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u          $ dump from vdd while charging
+
+* ----------------------------------------------------------------------------
+* Comparator bias
+* ----------------------------------------------------------------------------
+xnb     ob    e     vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ 1:1, bias tracks the period
+xnbs    ibias en    ob    vss  sg13_lv_nmos w=1u    l=0.13u          $ series switch, ibias sits at vdd in power-down
+
+* ----------------------------------------------------------------------------
+* Power-down clamps
+* ----------------------------------------------------------------------------
+* Leakage of these devices into a, b, c and d is multiplied by the loop, so
+* each is a stacked pair of minimum width.
+xpa1    pa    en    vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u          $ minimum, stacked
+xpa2    a     en    pa    vdd  sg13_lv_pmos w=0.15u l=0.13u          $ minimum, stacked
+xpb1    pb    en    vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u          $ minimum, stacked
+xpb2    b     en    pb    vdd  sg13_lv_pmos w=0.15u l=0.13u          $ minimum, stacked
+xnc2    c     enb   nc    vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, stacked
+xnc1    nc    enb   vss   vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, stacked
+xnd2    d     enb   nd    vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, stacked
+xnd1    nd    enb   vss   vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, stacked
+xne2    e     enb   ne    vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, stacked
+xne1    ne    enb   vss   vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, stacked
+xvc     vc    enb   vss   vss  sg13_lv_nmos w=1u    l=0.13u          $ discharges 13 pF within 1 us
+
+* ----------------------------------------------------------------------------
+* Estimated wiring
+* ----------------------------------------------------------------------------
+cwninv   ninv   vss  1f
+cwninvn  ninvn  vss  1f
+cwenb    enb    vss  1f
+cws1     s1     vss  1f
+cws2     s2     vss  1f
+cws3     s3     vss  1f
+cws4     s4     vss  1f
+cwfb     fb     vss  1f
+cwf1     f1     vss  1f
+cwo3     o3     vss  1f
+cwo4     o4     vss  1f
+cwe      e      vss  1f
+cwob     ob     vss  1f
+cwpa     pa     vss  1f
+cwpb     pb     vss  1f
+cwnc     nc     vss  1f
+cwnd     nd     vss  1f
+cwne     ne     vss  1f
+
+.ends tf_ref

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# calibrate.py    curvature fit from calibration corners
+# ----------------------------------------------------------------------------
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+from .trim import fit_curvature
+
+
+def read_corners(path):
+    """Rows of corner, temp_c, f_hz, grouped by corner in file order."""
+    corners = {}
+    with Path(path).open() as handle:
+        lines = (line for line in handle if line.strip() and not line.lstrip().startswith("#"))
+        for row in csv.DictReader(lines):
+            try:
+                point = float(row["temp_c"]), float(row["f_hz"])
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"{path}: bad row {row}") from None
+            corners.setdefault(row["corner"], []).append(point)
+    if not corners:
+        raise ValueError(f"{path}: no calibration rows")
+    return corners
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tempfreq.calibrate")
+    parser.add_argument("data", help="CSV with columns corner, temp_c, f_hz")
+    parser.add_argument("output", help="curvature JSON to write")
+    parser.add_argument("--bits", type=int, default=16, help="counter window, 2^bits clock cycles")
+    parser.add_argument("--note", required=True, help="origin of the data, kept in the file")
+    args = parser.parse_args(argv)
+
+    corners = read_corners(args.data)
+    c0, c1 = fit_curvature(corners.values(), args.bits)
+    record = {
+        "c0":          float(c0),
+        "c1":          float(c1),
+        "window_bits": args.bits,
+        "corners":     sorted(corners),
+        "note":        args.note,
+    }
+    Path(args.output).write_text(json.dumps(record, indent=2) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

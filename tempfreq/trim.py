@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------------
+# trim.py    two-point trim and curvature calibration
+# ----------------------------------------------------------------------------
+import itertools
+import math
+
+import numpy as np
+
+from .measure import window_seconds
+
+TEMPERATURES = (-40, -20, 0, 27, 50, 85, 125)
+TRIM_LOW     = 0
+TRIM_HIGH    = 6
+
+
+class TrimError(ValueError):
+    pass
+
+
+def log_code(code):
+    if code < 1:
+        raise TrimError(f"code {code} is below 1")
+    return math.log(code)
+
+
+# ----------------------------------------------------------------------------
+# Two-point trim
+# ----------------------------------------------------------------------------
+def solve_trim(code_low, code_high, c0, c1=0.0, t_low=-40.0, t_high=125.0):
+    """Offset, slope and curvature of T = a + b x + c x^2 with c = c0 + c1 b."""
+    x1, x2 = log_code(code_low), log_code(code_high)
+    if x1 == x2:
+        raise TrimError(f"equal codes {code_low} at both trim points")
+
+    # b = D - c (x1 + x2), solved together with c = c0 + c1 b
+    slope = (t_high - t_low) / (x2 - x1)
+    total = x1 + x2
+    denominator = 1 + c1 * total
+    if abs(denominator) < 1e-12:
+        raise TrimError("curvature law makes the slope singular")
+    b = (slope - c0 * total) / denominator
+    c = c0 + c1 * b
+    a = t_low - b * x1 - c * x1**2
+    return a, b, c
+
+
+def estimate(code, a, b, c):
+    x = log_code(code)
+    return a + b * x + c * x**2
+
+
+def worst(errors):
+    return max(abs(error) for error in errors)
+
+
+def trim_error(floor_codes, ceiling_codes, c0, c1=0.0, temperatures=TEMPERATURES):
+    """Worst |T_estimated - T_true| over every floor and ceiling pick of the codes."""
+    if not len(floor_codes) == len(ceiling_codes) == len(temperatures):
+        raise TrimError("need one floor and one ceiling code per temperature")
+
+    errors = []
+    for codes in itertools.product(*zip(floor_codes, ceiling_codes)):
+        a, b, c = solve_trim(codes[TRIM_LOW], codes[TRIM_HIGH], c0, c1,
+                             temperatures[TRIM_LOW], temperatures[TRIM_HIGH])
+        errors.append(worst(estimate(code, a, b, c) - t for code, t in zip(codes, temperatures)))
+    return worst(errors)
+
+
+# ----------------------------------------------------------------------------
+# Curvature calibration
+# ----------------------------------------------------------------------------
+def fit_corner(points, bits=16):
+    """Least-squares slope and curvature of one corner from unquantised (T, f) points."""
+    temps = np.array([t for t, _ in points], dtype=float)
+    x = np.log(np.array([f for _, f in points], dtype=float) * window_seconds(bits))
+    if len(temps) < 3:
+        raise TrimError(f"{len(temps)} points, need 3 for a quadratic")
+    c, b, _ = np.polyfit(x, temps, 2)
+    return b, c
+
+
+def fit_curvature(corners, bits=16):
+    """c0 and c1 of the line c = c0 + c1 b through the fitted corners."""
+    pairs = [fit_corner(points, bits) for points in corners]
+    if not pairs:
+        raise TrimError("no calibration corners")
+    if len(pairs) == 1:
+        return pairs[0][1], 0.0
+
+    slopes = np.array([b for b, _ in pairs])
+    curvatures = np.array([c for _, c in pairs])
+    if np.ptp(slopes) == 0:
+        raise TrimError("calibration corners share one slope, so c1 is undefined")
+    c1, c0 = np.polyfit(slopes, curvatures, 1)
+    return c0, c1

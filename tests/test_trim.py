@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# test_trim.py    two-point trim and curvature fit
+# ----------------------------------------------------------------------------
+import math
+
+import pytest
+
+from tempfreq.measure import window_seconds
+from tempfreq.trim import TEMPERATURES, fit_curvature, solve_trim, trim_error, worst
+
+# Known law T = a + b x + c x^2, x = ln(code)
+A, B, C = 589.3, -80.0, 1.0
+
+
+def law_codes(a=A, b=B, c=C):
+    """Unquantised codes of the law, from the root on the falling branch."""
+    return [math.exp((-b - math.sqrt(b * b - 4 * c * (a - t))) / (2 * c)) for t in TEMPERATURES]
+
+
+def test_trim_recovers_law():
+    codes = law_codes()
+    assert solve_trim(codes[0], codes[-1], C) == pytest.approx((A, B, C))
+    assert trim_error(codes, codes, C) < 1e-9
+
+
+def test_trim_error_grows_with_wrong_curvature():
+    codes = law_codes()
+    assert trim_error(codes, codes, C + 0.5) > 0.5
+    assert trim_error(codes, codes, C - 0.5) > 0.5
+
+
+def test_curvature_follows_slope():
+    codes = law_codes()
+    c1 = 0.01
+    assert solve_trim(codes[0], codes[-1], C - c1 * B, c1) == pytest.approx((A, B, C))
+
+
+def test_worst_pick_in_both_orders():
+    assert worst([0.2, -1.5]) == 1.5
+    assert worst([-1.5, 0.2]) == 1.5
+
+
+def test_floor_and_ceiling_codes_are_both_tried():
+    exact = law_codes()
+    floors = [math.floor(code) for code in exact]
+    ceilings = [math.ceil(code) for code in exact]
+    both = trim_error(floors, ceilings, C)
+    assert both == trim_error(ceilings, floors, C)
+    assert both > max(trim_error(floors, floors, C), trim_error(ceilings, ceilings, C))
+
+
+def test_fit_curvature_line():
+    bits = 16
+    pairs = [(-80.0, 1.0), (-60.0, 1.4)]
+    corners = []
+    for b, c in pairs:
+        a = 125 - b * 6.3 - c * 6.3**2
+        codes = law_codes(a, b, c)
+        corners.append([(t, code / window_seconds(bits)) for t, code in zip(TEMPERATURES, codes)])
+
+    assert fit_curvature(corners, bits) == pytest.approx((2.6, 0.02))
+    assert fit_curvature(corners[:1], bits) == pytest.approx((1.0, 0.0))
