@@ -6,7 +6,7 @@ CONFIG   := signoff/tempfreq.toml
 PYTHON   := python3
 RUN      := scripts/spice-run
 
-.PHONY: all sim test unit signoff refdc refbreak refloop comp div cap clean
+.PHONY: all sim test unit signoff refdc refbreak refloop comp div cap calibration clean
 
 all: test
 
@@ -51,3 +51,7 @@ cap:
 
 clean:
 	rm -rf build
+
+# Trim curvature fitted on the sf and fs corners, committed with its runs
+calibration:
+	scripts/calibrate-curvature

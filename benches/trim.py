@@ -6,7 +6,6 @@ import argparse
 import json
 import logging
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,8 +13,8 @@ from pathlib import Path
 REPO_ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO_ROOT))
 
-from tempfreq.measure import frequency, read_wrdata, rising_edges, window_codes  # noqa: E402
-from tempfreq.spice import replace_temp, run_deck                 # noqa: E402
+from tempfreq.measure import window_codes                       # noqa: E402
+from tempfreq.sensor import deck_text, sensor_frequency          # noqa: E402
 from tempfreq.trim import TEMPERATURES, trim_error                # noqa: E402
 
 WINDOW_BITS = 16
@@ -33,28 +32,8 @@ def environment(name):
     return value
 
 
-def deck_text(temp, header, netlist, top, body):
-    lines = [
-        f"* tempfreq trim bench at {temp} C",
-        replace_temp(header, temp).rstrip("\n"),
-        f".include {netlist}",
-        f".include {top}",
-        body.rstrip("\n"),
-    ]
-    if not re.search(r"^\s*\.end\s*$", body, re.IGNORECASE | re.MULTILINE):
-        lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
 def measure(temp, deck, folder, vdd):
-    output = run_deck(deck, folder)
-    time, value = read_wrdata(output)
-
-    # The first two periods start from a discharged capacitor
-    edges = rising_edges(time, value, vdd / 2)
-    if len(edges) < 3:
-        raise RuntimeError(f"{folder}: {len(edges)} rising edges, the sensor did not start")
-    f = frequency(time, value, vdd, edges[2])
+    f = sensor_frequency(deck, folder, vdd)
     log.info("%4d C  %.6f MHz  %s", temp, f / 1e6, folder)
     return f
 

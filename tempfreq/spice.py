@@ -31,6 +31,7 @@ def spiceinit(repo_root=REPO_ROOT):
         "set ng_nomodcheck",
         "set numdgt=10",
         f"osdi {osdi}/psp103.osdi",
+        f"osdi {osdi}/psp103_nqs.osdi",
         f"osdi {osdi}/r3_cmc.osdi",
         f"osdi {osdi}/mosvar.osdi",
         f"setcs sourcepath = ( $sourcepath '{repo_root}' {cells} )",

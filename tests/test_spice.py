@@ -33,6 +33,7 @@ def test_spiceinit_lines(monkeypatch):
         "set ng_nomodcheck",
         "set numdgt=10",
         f"osdi {osdi}/psp103.osdi",
+        f"osdi {osdi}/psp103_nqs.osdi",
         f"osdi {osdi}/r3_cmc.osdi",
         f"osdi {osdi}/mosvar.osdi",
         f"setcs sourcepath = ( $sourcepath '{REPO_ROOT}' /pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )",

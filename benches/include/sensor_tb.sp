@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * sensor_tb.sp    one fast-speed sensor with bench drive, waveform out
 * ----------------------------------------------------------------------------
+.include sg13g2_stdcell.spice
 vbench  vbench  0       {vdd}
 vsup    vdd     0       {vdd}
 vrefs   vrefss  0       {vref}
