@@ -1,6 +1,6 @@
 freq: output frequency at fast and slow speed
 .include circuits/tempfreq.spice
-.include benches/include/pair.sp
+.include benches/include/speeds.sp
 
 .control
 let f_fast_mhz = ffast/1e6

@@ -1,6 +1,6 @@
 ratio: fast-to-slow frequency ratio
 .include circuits/tempfreq.spice
-.include benches/include/pair.sp
+.include benches/include/speeds.sp
 
 .control
 let ratio = ffast/fslow

@@ -8,7 +8,7 @@
 * Bias mirror
 * ----------------------------------------------------------------------------
 xbias   ibias ibias vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=2  $ unit, moderate inversion at 2 uA
-xtail   tail  ibias vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=4  $ two units
+xtail   tail  ibias vdd   vdd sg13_lv_pmos w=10u  l=1u    ng=5  $ 2.5 units, input gm sets the delay
 xload2  o2    ibias vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=2  $ one unit, matches xmird current
 
 * ----------------------------------------------------------------------------
@@ -22,15 +22,15 @@ xpassl  vth   gl    vl    vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum, small
 * ----------------------------------------------------------------------------
 * The high-impedance output o1 is on the vc side. Its swing couples through Cgd into the 3.3 pF
 * on vc instead of the 60 kohm ladder tap, where it shifted the threshold by about 1 mV.
-xinp    o1    vc    tail  vdd sg13_lv_pmos w=6u   l=0.5u  ng=2  $ wide for headroom at ss, -40 C, 6 uA
-xinn    d1    vth   tail  vdd sg13_lv_pmos w=6u   l=0.5u  ng=2  $ matched to xinp
+xinp    o1    vc    tail  vdd sg13_lv_pmos w=3u   l=0.18u ng=2  $ short, weak inversion and low load on vc and o1
+xinn    d1    vth   tail  vdd sg13_lv_pmos w=3u   l=0.18u ng=2  $ matched to xinp
 xmird   d1    d1    vss   vss sg13_lv_nmos w=0.3u l=0.5u  ng=1  $ small, low capacitance
 xmiro   o1    d1    vss   vss sg13_lv_nmos w=0.3u l=0.5u  ng=1  $ matched to xmird
 
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-xgain   o2    o1    foot  vss sg13_lv_nmos w=0.3u l=0.5u  ng=1  $ as xmird, trips at balance
+xgain   o2    o1    foot  vss sg13_lv_nmos w=0.3u l=0.5u  ng=1  $ as xmird, trips near balance
 xfoot   foot  en    vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=1  $ stacks xgain leakage, few mV drop
 
 * ----------------------------------------------------------------------------

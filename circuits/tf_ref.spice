@@ -20,16 +20,17 @@ xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u          $ logic, W 
 * ----------------------------------------------------------------------------
 * PMOS mirror and cascodes
 * ----------------------------------------------------------------------------
-xmp1    s1    a     vdd   vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ W/L 24, IC near 1 at 2 uA, VSG under 0.5 V at ss/-40 C
-xmc1    a     b     s1    vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ same as mirror so the cascode bias rule holds
-xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ 1:1 copy into the M2 branch
-xmc2    c     b     s2    vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ 1:1 cascode
+xmp1    s1    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ W/L 48, weak inversion keeps c headroom at ss/1.08 V
+xmc1    a     b     s1    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ same as mirror so the cascode bias rule holds
+xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 copy into the M2 branch
+xmc2    c     b     s2    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 cascode
 
 * Cascode bias
-* The quarter-W/L device runs at twice the branch current from a copy of MR,
+* The quarter-W/L device runs from a 3x copy of MR (about 4.6x the branch
+* current at tt/27 C because of DIBL in the copy),
 * which buys saturation margin for the mirror without changing its W/L.
-xmpb    b     b     vdd   vdd  sg13_lv_pmos w=12u   l=2u  ng=2       $ quarter of the mirror W/L
-xmrb    b     d     fb    vss  sg13_lv_nmos w=2.19u l=0.13u          $ 2x MR, feeds twice the branch current
+xmpb    b     b     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ quarter of the mirror W/L
+xmrb    b     d     fb    vss  sg13_lv_nmos w=2.19u l=0.13u          $ 3x MR, sets the mirror VSD
 xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 4 uA
 
 * ----------------------------------------------------------------------------
@@ -37,27 +38,34 @@ xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot swit
 * ----------------------------------------------------------------------------
 * MR sits at minimum length because there the threshold is highest and falls
 * least with temperature. Longer MR leaves no running state at ff/125 C.
-xm1     a     c     f1    vss  sg13_lv_nmos w=0.37u l=10u            $ long, lowest VT, sets 2.1 uA at tt/27 C
+* M1 is split into two parts in series with one gate. The narrow lower part
+* sets the current. The wide upper part sits in weak inversion and holds the
+* lower drain near 0.5 V, because a follows vdd and a plain M1 (VA near 20 V
+* at any length) moved the current by 2.1 % across 1.08 to 1.32 V.
+xm1     a     c     m1s   vss  sg13_lv_nmos w=12u   l=10u            $ 33x the lower part, VGS near 0.25 V
+xm1b    m1s   c     f1    vss  sg13_lv_nmos w=0.36u l=10u            $ long, lowest VT, sets 2.1 uA at tt/27 C
 xf1     f1    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, blocks M1 leakage in power-down
-xm2     c     c     d     vss  sg13_lv_nmos w=17.76u l=10u ng=4      $ 48x M1, weak inversion, loop gain under 0.65
+xm2     c     c     d     vss  sg13_lv_nmos w=13.32u l=10u ng=3      $ 37x M1b, keeps 0.3 uA at ff/125 C, loop gain under 0.6
 xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold sets the loop voltage
 
 * ----------------------------------------------------------------------------
 * Charge source
 * ----------------------------------------------------------------------------
-* The copy is steered between vc and ground so that it never leaves saturation.
+* The copy is steered between vc and a diode that holds its drain near vl, so
+* it never leaves saturation and its drain moves little when it reconnects.
 * Both switches of a pair take the same gate signal, with opposite device
 * types, so the pair can never be open or shorted by a skew between chg and chgb.
-xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ 1:1 copy of the branch current
-xmc3    o3    b     s3    vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ cascode for output resistance
+xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 copy of the branch current
+xmc3    o3    b     s3    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ cascode for output resistance
 xsp     vc    chgb  o3    vdd  sg13_lv_pmos w=1u    l=0.13u          $ steering, small charge injection
-xspd    o3    chgb  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u          $ dump while discharging
+xspd    o3    chgb  park  vss  sg13_lv_nmos w=0.5u  l=0.13u          $ dump while discharging
+xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ as the sink diode, parks o3 near vl
 
 * ----------------------------------------------------------------------------
 * Discharge sink
 * ----------------------------------------------------------------------------
-xmp4    s4    a     vdd   vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ 1:1 copy feeding the sink diode
-xmc4    e     b     s4    vdd  sg13_lv_pmos w=48u   l=2u  ng=8       $ cascode
+xmp4    s4    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 copy feeding the sink diode
+xmc4    e     b     s4    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ cascode
 xne     e     e     vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ weak inversion, saturated at 0.15 V up to 125 C
 xns     o4    e     vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ 1:1 with the sink diode
 xsn     vc    chgb  o4    vss  sg13_lv_nmos w=1u    l=0.13u          $ steering
@@ -98,6 +106,7 @@ cws3     s3     vss  1f
 cws4     s4     vss  1f
 cwfb     fb     vss  1f
 cwf1     f1     vss  1f
+cwm1s    m1s    vss  1f
 cwo3     o3     vss  1f
 cwo4     o4     vss  1f
 cwe      e      vss  1f

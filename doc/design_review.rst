@@ -61,8 +61,8 @@ The findings are listed in the table below.
      - The curvature is a fixed function of the trimmed slope,
        c = c0 + c1 b, fitted on the sf and fs corners, which the trim row
        does not test.
-     - trim bench at three corners. The sf and fs calibration run is not
-       made yet and stands in the pending list.
+     - trim bench at three corners; ``make calibration`` runs sf and fs at
+       the seven temperatures and writes calibration/curvature.json.
    * - R5
      - Model terms taken at one temperature: td scales as 1/I, so the
        model's period is 14 % long at -40 C.

@@ -1,0 +1,137 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst    design failures met, their causes and fixes
+.. ----------------------------------------------------------------------------
+
+==========================
+tempfreq-monitor design notes
+==========================
+
+Each note below records a sizing or a bench that failed, why it failed, and
+what was changed. Figures come from schematic runs with ``scripts/spice-run``
+unless a note names a sign-off run.
+
+1 Reference
+===========
+
+1.1 MR near 1 um leaves no running state when hot
+-------------------------------------------------
+
+With MR at L = 1 um the kit's threshold at ff, 125 C is only 0.075 V (constant
+current at 100 nA per square), against 0.045 V for the long pair, so the loop
+voltage is the body effect of M2 alone. The broken-loop sweep of the first
+sizings (M1 and M2 at L = 4 to 10 um, MR at 0.3 to 1 um) found no crossing
+above leakage at tt and ff, 125 C. The threshold at L = 0.13 um is 0.26 V there
+and falls from 0.49 V at ss, -40 C, the smallest relative change of any length,
+so MR is drawn at minimum length.
+
+1.2 Headroom against the hot corner
+-----------------------------------
+
+The loop voltage that keeps the loop gain under 0.8 at ff, 125 C sets an
+overdrive of M1 that puts c at 1.0 V at ss, 1.08 V, -40 C. A sweep of M2 width
+and MR width found no sizing with c under 0.85 V there whose current at ff,
+125 C stayed above 0.2 uA. The sizing chosen keeps the hot corner (0.34 uA,
+loop gain 0.62) and accepts that the M2-side mirror pair runs out of
+saturation at ss, -40 C (``make refdc``). That pair only sets the loop's own
+operating point, and the output copies stay saturated.
+
+1.3 Quarter-W/L cascode bias in weak inversion
+----------------------------------------------
+
+The mirror runs near weak inversion (W/L = 24), where the quarter-W/L bias
+device raises its gate drive by only n UT ln(4 k). Fed at twice the branch
+current it left 10 to 20 mV on the mirror devices. At three times the branch
+current the mirror keeps 40 to 60 mV at -40 C and 27 C, but the diode-side
+cascode goes out of saturation above about 90 C at tt. This is finding R6 of
+the review and stays open.
+
+1.4 Supply sensitivity
+----------------------
+
+The charge current of the first sizing moved 2.09 % (tt), 2.34 % (ss) and
+2.13 % (ff) from 1.08 to 1.32 V at 27 C. The drain of M1 (node a) follows the
+supply volt for volt, and the kit's model gives M1 an output impedance I/gds
+of only about 20 V at 2.1 uA. That impedance hardly grows with length
+(23 V at 20 um) and falls at lower overdrive. With M1's drain held at a fixed
+voltage in a diagnostic run the shift fell to 0.14 %, so the mirror side
+contributes little. The 1.2 % raw term is then multiplied by
+1 / (1 - loop gain). A plain M1 of any length or width gave 1.6 % at best.
+
+M1 is therefore a composite device: two L = 10 um parts in series with one
+gate and no bias of their own. The narrow lower part sets the current, and the
+wide upper part runs in weak inversion and holds the lower drain near 0.5 V.
+It needs no extra headroom, and at ss, 1.08 V, -40 C its upper part simply
+leaves saturation. M2 was narrowed to 37 times the lower part, and the PMOS
+mirror doubled to W/L = 48, to keep the hot current. The shift is now 0.31 %
+(tt), 0.51 % (ss) and 0.31 % (ff) in the current (DC operating points at
+27 C).
+
+1.5 Comparator bias copy
+------------------------
+
+The ibias copy carries 3.1 uA for a 2.1 uA branch at tt, 27 C, because the
+L = 1 um device in weak inversion sits at 0.62 V drain against 0.2 V on its
+diode, and its drain-induced barrier lowering is large. The comparator is
+simply faster for it, and the copy still tracks the reference over
+temperature.
+
+2 Steering and comparator
+=========================
+
+2.1 Skewed steering switches
+----------------------------
+
+The first steering pairs took chg on the dump switch and chgb on the vc
+switch. The one-inverter skew between them shorted vc to vdd through the sink
+pair at every rising edge of chg and left the source cascode floating at the
+other. Each pair now takes chgb alone, on one PMOS and one NMOS.
+
+2.2 Floating stack nodes
+------------------------
+
+Leakage stacks whose two devices shared a switching gate left their middle
+node floating while the comparator ran, and channel charge pumped it 0.3 V
+past the rails at every decision. The simulator then stopped with "timestep
+too small". Those stacks take en or enb as their second gate.
+
+2.3 Comparator sizing
+---------------------
+
+These failures were met while sizing the comparator on its own bench:
+
+- o1 pulled to vdd in power-down drew 39 uA, because current ran backwards
+  through the input pair into the NMOS mirror diode. o1 is held low instead.
+- The second stage without a foot switch leaked 46 nA at ff, 125 C.
+- The threshold switches driven by chg and chgb directly were both open for a
+  moment at the vl crossing, and the turn-off charge kicked vth against the
+  decision (23 ns delay at the slow ramp). An overlapping NAND drive fixed it.
+- The first-stage output on the vth side coupled through Cgd into the 60 kohm
+  tap, a fixed delay that did not scale with the bias. The mirror was swapped
+  so o1 sits on the vc side.
+- 2 um input devices left the tail in triode at ss, -40 C, 6 uA. They are
+  6 um wide.
+
+3 Divider and capacitor
+=======================
+
+- One divider ground switch wide enough for a small tap shift leaked 10 to
+  18 nA at ff, 125 C, and a longer one leaked more. Two stacked
+  minimum-length devices are used.
+- A range switch on the bottom plates would hang their substrate capacitance
+  (about 77 fF) on vc. The switch sits between vc and the top plates.
+
+4 Simulation
+============
+
+4.1 Tolerances
+--------------
+
+With ngspice's default tolerances the whole macro stopped with "timestep too
+small" at comparator decisions at most corners, and the frequencies it did
+give were 4 to 7 % away from converged ones. The default charge tolerance
+(1e-14 C) is larger than the channel charge of the small logic devices, so
+their timestep control was lost. Every bench runs with
+``method=gear reltol=3e-4 abstol=1e-14 chgtol=1e-16``, which agrees within
+0.01 % with reltol = 1e-4. Every inner node also carries its estimated
+wiring, because nodes at device capacitance alone stalled the timestep
+control as well.
