@@ -2,9 +2,9 @@
 .. design_notes.rst    design failures met, their causes and fixes
 .. ----------------------------------------------------------------------------
 
-==========================
+=============================
 tempfreq-monitor design notes
-==========================
+=============================
 
 Each note below records a sizing or a bench that failed, why it failed, and
 what was changed. Figures come from schematic runs with ``scripts/spice-run``
@@ -111,6 +111,30 @@ These failures were met while sizing the comparator on its own bench:
 - 2 um input devices left the tail in triode at ss, -40 C, 6 uA. They are
   6 um wide.
 
+2.4 Comparator delay and the speed ratio
+----------------------------------------
+
+The fast-to-slow ratio of the first macro runs was 3.64 to 3.68 at the three
+corners, against 4.0 from the unit count. A period broken down at tt, 27 C
+gave 46 ns (9.7 %) over the slope estimate: about 36 ns of comparator delay
+(each delay counts twice, because the ramp overshoots the threshold and has to
+come back), 8 to 10 ns from the steering nodes of tf_core, and about 70 fF of
+parasitics on vc. All three weigh four times less at the slow speed. The
+input pair was cut from 6u/0.5u to 3u/0.18u, with the tail at 2.5 units,
+which gained about 1 % of ratio within the current budget. A tail of three
+units gained 1.6 % but drew 14.3 uA. Halving the delay again would need four
+times the input gm for the same capacitance on o1.
+
+2.5 Steering node parked at ground
+----------------------------------
+
+The source copy dumped into ground while the sink ran, so its drain, loaded by
+the wide cascode, jumped from 0 V to 0.15 V at each reconnection and held vc
+flat for 4 to 6 ns. It now dumps into a diode sized as the sink diode, which
+holds it near 0.2 V. Together with the comparator change the ratio rose to
+3.66 to 3.75. The sink still dumps from vdd, and its jump onto vc at 0.30 V is
+left as it is.
+
 3 Divider and capacitor
 =======================
 
@@ -131,7 +155,35 @@ small" at comparator decisions at most corners, and the frequencies it did
 give were 4 to 7 % away from converged ones. The default charge tolerance
 (1e-14 C) is larger than the channel charge of the small logic devices, so
 their timestep control was lost. Every bench runs with
-``method=gear reltol=3e-4 abstol=1e-14 chgtol=1e-16``, which agrees within
-0.01 % with reltol = 1e-4. Every inner node also carries its estimated
+``method=gear reltol=3e-4 abstol=1e-13 chgtol=1e-16``, which agrees within
+0.01 % with reltol = 1e-4. An absolute current tolerance of 1e-14 A stopped
+the power-down instance at ss, -40 C, where every current is a few picoamperes
+and the model's own numerical noise exceeded it. Every inner node also carries its estimated
 wiring, because nodes at device capacitance alone stalled the timestep
 control as well.
+
+5 Trim
+======
+
+5.1 Attempt 1: quadratic law, curvature from sf and fs
+------------------------------------------------------
+
+The two-point trim in T = a + b x + c x^2, x = ln(code), with
+c = c0 + c1 b fitted on sf and fs at 1.20 V (``make calibration``), leaves
+1.43 C at tt, 6.33 C at ss and 9.67 C at ff (sign-off run of commit 2beb443,
+schematic). The fitted line predicts the least-squares curvature of each
+corner well (within 1.2 at ss, 1 at ff), so the calibration is not the cause.
+Even the best constant curvature leaves 3.5 C at ss and 4.0 C at ff, because
+ln f bends more than a quadratic there: at ss, 1.08 V the reference is short
+of headroom at -40 C (c near 1.0 V), and at ff the loop gain rises toward
+125 C. A cubic term fits every corner within 1.8 C, but one fitted on sf and
+fs at 1.20 V does not predict ss and ff, which differ in supply as well. The
+row stays pending. The next attempts are a reference with more headroom at
+ss, -40 C, or calibration corners that share the supplies of the extremes.
+
+5.2 Mismatch
+------------
+
+The frequency sigma under mismatch before trim is 6.5 % at tt, 27 C
+(30 samples), against the 1.5 % stretch row. MR at minimum length
+(0.73 um by 0.13 um) and the narrow lower part of M1 dominate.

@@ -35,7 +35,35 @@ The blocks are hand-written SPICE on sg13_lv devices, one block a file.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/tempfreq.toml` on commit
+2beb443, simulated on the schematic (no layout is drawn yet). Each is the
+worst value over the corners and temperatures of its row.
+
+| Row | Limit | Figure | Worst at | Status |
+|---|---|---|---|---|
+| freq_fast_typ | 1.8 to 2.2 MHz | 1.938 MHz | typical, 27 C | met |
+| freq_slow_typ | 0.45 to 0.55 MHz | 0.5218 MHz | typical, 27 C | met |
+| freq_range | 0.2 to 12 MHz | 0.513 to 3.70 MHz | fast, 125 C | met |
+| ratio | 3.6 to 4.4 | 3.662 to 3.751 | fast, 125 C | met |
+| supply_shift | at most 2 % | 0.81 % | slow, 27 C | met |
+| start_enable | at most 20 us | 1.69 us | slow, 125 C | met |
+| start_restart | at most 20 us | 1.69 us | slow, 125 C | met |
+| start_ramp | at most 20 us | 9.45 us | slow, 125 C | met |
+| start_mismatch | 1 in 100 samples | 1 in all 200 | slow, -40 and 125 C | met |
+| ref_loop_gain | at most 0.8 | 0.553 | fast, 125 C | met |
+| idd_on | at most 40 uA | 33.6 uA | typical, 27 C | met |
+| idd_pd | at most 250 nA | 198 nA | fast, 125 C | met |
+| trim_error | at most 3 C | 9.67 C (1.43 C at typical) | fast | missed, pending |
+| trim_error_stretch | at most 1.5 C | 9.67 C | fast | stretch, missed |
+| freq_sigma | at most 1.5 % | 6.5 % | typical, 30 samples | stretch, missed |
+| model_error, code_error, counter and flow rows | | not built | | pending |
+
+The planted fault (a start-up that pulls only the mirror gate) failed
+start_restart as it must. The curves below are from the trim bench of the same
+run, written by `scripts/plot-datasheet`.
+
+![Output frequency](doc/img/frequency.png)
+![Error after trim](doc/img/trim_error.png)
 
 ## 3 Use
 
