@@ -1,11 +1,6 @@
 * ----------------------------------------------------------------------------
 * tf_ref.spice    temperature-dependent beta-multiplier reference
 * ----------------------------------------------------------------------------
-* a    PMOS mirror gate, drain of M1
-* b    PMOS cascode gate
-* c    gate of the NMOS pair
-* d    gate of the MOS resistor MR
-
 .subckt tf_ref vdd vss en chg chgb vc ibias a b c d
 
 * ----------------------------------------------------------------------------
@@ -26,9 +21,9 @@ xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 copy 
 xmc2    c     b     s2    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 cascode
 
 * Cascode bias
-* The quarter-W/L device runs from a 3x copy of MR (about 4.6x the branch
-* current at tt/27 C because of DIBL in the copy),
-* which buys saturation margin for the mirror without changing its W/L.
+* The quarter-W/L device is fed by a 3x copy of MR, which carries about 4.6
+* times the branch current at tt, 27 C because of DIBL in the copy. The extra
+* current buys saturation margin for the mirror without changing its W/L.
 xmpb    b     b     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ quarter of the mirror W/L
 xmrb    b     d     fb    vss  sg13_lv_nmos w=2.19u l=0.13u          $ 3x MR, sets the mirror VSD
 xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 4 uA

@@ -112,3 +112,46 @@ The findings are listed in the table below.
        en low as run low, so the first window after waking is not flagged.
      - The counter is not built yet. The case stands in the pending list
        and goes into the counter bench with it.
+
+2 Cases found in the transistor runs
+====================================
+
+The first runs of the whole macro showed three more cases that change the
+plan. They were found by simulation, not by a review of the plan, and the
+changed plan has not had an independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - A plain M1 moves the charge current 2.09 to 2.34 % from 1.08 to
+       1.32 V at 27 C, because its drain follows the supply and the kit
+       gives it an output impedance near 20 V at any length.
+     - blocks
+     - M1 is a composite of two long parts in series with one gate and no
+       bias of its own. It needs no extra headroom.
+     - supply_shift row, 0.81 % worst.
+   * - T2
+     - With ngspice's default tolerances the macro stops with "timestep
+       too small" at comparator decisions, and the frequencies are 4 to 7 %
+       off.
+     - blocks
+     - Every bench runs with gear integration, reltol = 3e-4,
+       abstol = 1e-13 and chgtol = 1e-16, and every inner node carries its
+       estimated wiring.
+     - every bench of the sign-off run.
+   * - T3
+     - The fast-to-slow ratio is 3.64 at ff, 125 C, because comparator
+       delay, steering-node charge and parasitics on vc weigh four times
+       more at the fast speed.
+     - risks
+     - Faster comparator input pair and a parked source dump bring it to
+       3.66 to 3.75. The rest needs a regenerative comparator or a
+       different steering scheme.
+     - ratio row at seven temperatures and three corners.

@@ -85,3 +85,5 @@ Design benches run outside the sign-off with `make refdc`, `make refbreak`,
 
 Python 3.11 with numpy, scipy and pytest runs the measurement code, ngspice 45
 runs the benches, and the models are the ones in `$PDK_ROOT/ihp-sg13g2`.
+`scripts/plot-datasheet` also needs matplotlib. CI runs the unit tests and
+the whole sign-off in about 17 minutes on 8 cores.
