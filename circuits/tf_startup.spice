@@ -4,32 +4,34 @@
 .subckt tf_startup vdd vss en a b c
 
 * Enable complement
-xinvp1  ninv  en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u
-xinvp2  enb   en    ninv  vdd  sg13_lv_pmos w=0.3u l=0.13u
-xinvn2  enb   en    ninvn vss  sg13_lv_nmos w=0.3u l=0.13u
-xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+xinvp1  ninv  en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u    $ logic, off leg stacked
+xinvp2  enb   en    ninv  vdd  sg13_lv_pmos w=0.3u l=0.13u    $ logic, off leg stacked
+xinvn2  enb   en    ninvn vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg stacked
+xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg stacked
 
 * Sense and keeper
-xsense  s     c     vss   vss  sg13_lv_nmos w=1u l=0.5u
-xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=4u
+xsense  s     c     vss   vss  sg13_lv_nmos w=1u l=0.5u      $ beats the keeper at the lowest running c (ff, 125 C)
+xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=4u     $ weak, so the sense device flips the latch
 
 * Latch inverter
-xsbp    sb    s     vdd   vdd  sg13_lv_pmos w=0.15u l=4u
-xsbn    sb    s     vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+xsbp    sb    s     vdd   vdd  sg13_lv_pmos w=0.15u l=4u     $ long, so sb stays low while s follows a ramp
+xsbn    sb    s     vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic
 
 * Power-up arming
-xarm    s     vdd   s     s    sg13_lv_pmos w=4u l=2u
-xhold   vss   sb    vss   vss  sg13_lv_nmos w=2u l=1u
+xarm    s     vdd   s     s    sg13_lv_pmos w=4u l=2u        $ about 100 fF to vdd, in accumulation
+xhold   vss   sb    vss   vss  sg13_lv_nmos w=2u l=1u        $ smaller, holds sb at ground during a ramp
 
 * Re-arm in power-down
-xra1    ra    en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u
-xra2    s     en    ra    vdd  sg13_lv_pmos w=0.3u l=0.13u
+xra1    ra    en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u    $ stacked, leaks into s while running
+xra2    s     en    ra    vdd  sg13_lv_pmos w=0.3u l=0.13u    $ stacked, leaks into s while running
 
 * Actuator
-xaa1    a     s     aa    vss  sg13_lv_nmos w=0.15u l=2u
-xaa2    aa    en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u
-xab1    b     s     ab    vss  sg13_lv_nmos w=0.15u l=2u
-xab2    ab    en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+* The cascode gate b is pulled as well as the mirror gate a. Pulling a alone
+* leaves the cascodes off and the reference does not restart.
+xaa1    a     s     aa    vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls a toward mid-supply only
+xaa2    aa    en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ opens the actuator in power-down
+xab1    b     s     ab    vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls b toward mid-supply only
+xab2    ab    en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ opens the actuator in power-down
 
 * ----------------------------------------------------------------------------
 * Estimated wiring
