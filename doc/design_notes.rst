@@ -30,19 +30,24 @@ so MR is drawn at minimum length.
 The loop voltage that keeps the loop gain under 0.8 at ff, 125 C sets an
 overdrive of M1 that puts c at 1.0 V at ss, 1.08 V, -40 C. A sweep of M2 width
 and MR width found no sizing with c under 0.85 V there whose current at ff,
-125 C stayed above 0.2 uA. The sizing chosen keeps the hot corner (0.34 uA,
-loop gain 0.62) and accepts that the M2-side mirror pair runs out of
+125 C stayed above 0.2 uA. The sizing chosen keeps the hot corner (0.34 uA
+of charge current and a loop gain of 0.62 in this first sizing, 0.35 uA and
+0.553 after the change of section 1.4, the latter from the sign-off run of
+commit 2beb443) and accepts that the M2-side mirror pair runs out of
 saturation at ss, -40 C (``make refdc``). That pair only sets the loop's own
 operating point, and the output copies stay saturated.
 
 1.3 Quarter-W/L cascode bias in weak inversion
 ----------------------------------------------
 
-The mirror runs near weak inversion (W/L = 24), where the quarter-W/L bias
-device raises its gate drive by only n UT ln(4 k). Fed at twice the branch
-current it left 10 to 20 mV on the mirror devices. At three times the branch
-current the mirror keeps 40 to 60 mV at -40 C and 27 C, but the diode-side
-cascode goes out of saturation above about 90 C at tt. This is finding R6 of
+The mirror runs near weak inversion (W/L = 24 in the first sizing, 48 now),
+where the quarter-W/L bias device raises its gate drive by only n UT ln(4 k).
+Fed at twice the branch current it left 10 to 20 mV on the mirror devices. At
+three times the branch current the W/L = 24 mirror kept 40 to 60 mV at -40 C
+and 27 C, but the diode-side cascode went out of saturation above about 90 C
+at tt. With W/L = 48 the worst margins from ``make refdc`` are -0.13 V on the
+diode-side cascode at ff, 125 C and -0.11 V on the M2-side cascode at ss,
+-40 C. This is finding R6 of
 the review and stays open.
 
 1.4 Supply sensitivity
