@@ -4,9 +4,11 @@
 SIGNOFF  := signoff
 CONFIG   := signoff/tempfreq.toml
 PYTHON   := python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RUN      := scripts/spice-run
 
-.PHONY: all sim test unit signoff refdc refbreak refloop comp div cap calibration clean
+.PHONY: all sim test unit layout extract kitrules signoff refdc refbreak refleak refloop comp div cap calibration \
+        crossings trim-supplies trim-mismatch clean
 
 all: test
 
@@ -14,26 +16,36 @@ all: test
 sim:
 	$(SIGNOFF) sim $(CONFIG) freq --corner typical
 
-# Unit tests, then the whole sign-off
-test: unit signoff
+# Unit tests, the drawn core, then the whole sign-off of every configuration
+test: unit layout kitrules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(KLAYOUT_PYTHON) layout/tf_core.py build/gds/tf_core.gds
+
+extract: layout
+	$(SIGNOFF) extract signoff/tf_core.toml tf_core
+
+kitrules: layout
+	$(KLAYOUT_PYTHON) scripts/kit-rules build/gds/tf_core.gds
+
+signoff: layout
+	$(SIGNOFF) run signoff/tf_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # ----------------------------------------------------------------------------
 # Design benches
 # ----------------------------------------------------------------------------
 refdc:
-	for corner in "tt 1.2 27" "ss 1.08 -40" "ff 1.32 125"; do \
-	  $(RUN) benches/design/refdc.sp $$corner > /dev/null || exit 1; \
-	done
-	grep -h "^temp_c\|^row" build/design/refdc/*/run.log
+	$(PYTHON) benches/design/refdc.py
 
 refbreak:
 	$(PYTHON) benches/design/refbreak.py
+
+refleak:
+	$(PYTHON) benches/design/refleak.py
 
 refloop:
 	for corner in "tt 1.2 27" "ss 1.08 -40" "ff 1.32 125"; do $(RUN) benches/refloop.sp $$corner || exit 1; done
@@ -52,6 +64,17 @@ cap:
 clean:
 	rm -rf build
 
+# Each block's shortest bench at the crossings of the corner ranges
+crossings:
+	$(PYTHON) benches/design/crossings.py
+
+# Trim error at every supply, and over mismatch samples
+trim-supplies:
+	$(PYTHON) benches/design/trimsweep.py supplies
+
+trim-mismatch:
+	$(PYTHON) benches/design/trimsweep.py mismatch
+
 # Trim curvature fitted on the sf and fs corners, committed with its runs
-calibration:
+calibration: extract
 	scripts/calibrate-curvature

@@ -24,13 +24,14 @@ xldb    outbb   outb    vbench 0  sg13g2_inv_1
 
 .save v(outa) i(vsupa) i(vsupb)
 
-* The enabled current is averaged over whole output periods.
+* The enabled current is averaged over six whole output periods, which end
+* within 40 us at ff, 125 C.
 .control
-tran 10n 32u
+tran 10n 40u
 meas tran t0 when v(outa)=$&vhalf rise=4
-meas tran t1 when v(outa)=$&vhalf rise=12
+meas tran t1 when v(outa)=$&vhalf rise=10
 meas tran ion avg i(vsupa) from=$&t0 to=$&t1
-meas tran ipd avg i(vsupb) from=20u to=32u
+meas tran ipd avg i(vsupb) from=20u to=40u
 let on_ua = -ion*1e6
 let pd_na = -ipd*1e9
 echo "on_ua = $&on_ua"

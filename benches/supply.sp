@@ -33,7 +33,13 @@ xldhi   outhib  outhi   vddhi  0  sg13g2_inv_1
 .save v(outlo) v(outmid) v(outhi)
 
 .control
-tran 10n 25u
+* A short first run sizes the measured run to 20 periods of the slowest supply,
+* because the period grows eightfold from -40 to 125 C.
+tran 10n 20u
+meas tran tp3 when v(outlo)=0.54 rise=3
+meas tran tp5 when v(outlo)=0.54 rise=5
+let tstop = tp3 + 1.2*9*(tp5 - tp3)
+tran 10n $&tstop
 meas tran tlo0  when v(outlo)=0.54  rise=4
 meas tran tlo1  when v(outlo)=0.54  rise=20
 meas tran tmid0 when v(outmid)=0.60 rise=4

@@ -7,10 +7,4 @@
 .subckt tf_core vdd vss en chg chgb vc ibias
 xref    vdd vss en chg chgb vc ibias a b c d   tf_ref
 xstart  vdd vss en a b c                      tf_startup
-
-* Estimated wiring, removed once the core is drawn
-cwa     a   vss  10f
-cwb     b   vss  10f
-cwc     c   vss  10f
-cwd     d   vss  5f
 .ends tf_core

@@ -15,16 +15,19 @@ xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u          $ logic, W 
 * ----------------------------------------------------------------------------
 * PMOS mirror and cascodes
 * ----------------------------------------------------------------------------
-xmp1    s1    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ W/L 48, weak inversion keeps c headroom at ss/1.08 V
-xmc1    a     b     s1    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ same as mirror so the cascode bias rule holds
-xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 copy into the M2 branch
-xmc2    c     b     s2    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 cascode
+* At ss, 1.08 V, -40 C node c sits near 1.02 V, so the M2-side pair leaves
+* saturation there. Without its cascode the shift across the supply at 27 C
+* exceeds 2 % at ss, so the cascode stays.
+xmp1    s1    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ W/L 12, VSG stays above 0.15 V at ff/125 C
+xmc1    a     b     s1    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ same as mirror so the cascode bias rule holds
+xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy into the M2 branch
+xmc2    c     b     s2    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 cascode, sets the supply rejection at 27 C
 
 * Cascode bias
 * The quarter-W/L device is fed by a 3x copy of MR, which carries about 4.6
 * times the branch current at tt, 27 C because of DIBL in the copy. The extra
 * current buys saturation margin for the mirror without changing its W/L.
-xmpb    b     b     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ quarter of the mirror W/L
+xmpb    b     b     vdd   vdd  sg13_lv_pmos w=6u    l=2u  ng=1       $ quarter of the mirror W/L
 xmrb    b     d     fb    vss  sg13_lv_nmos w=2.19u l=0.13u          $ 3x MR, sets the mirror VSD
 xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 4 uA
 
@@ -37,10 +40,10 @@ xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot swit
 * sets the current. The wide upper part sits in weak inversion and holds the
 * lower drain near 0.5 V, because a follows vdd and a plain M1 (VA near 20 V
 * at any length) moved the current by 2.1 % across 1.08 to 1.32 V.
-xm1     a     c     m1s   vss  sg13_lv_nmos w=12u   l=10u            $ 33x the lower part, VGS near 0.25 V
-xm1b    m1s   c     f1    vss  sg13_lv_nmos w=0.36u l=10u            $ long, lowest VT, sets 2.1 uA at tt/27 C
+xm1     a     c     m1s   vss  sg13_lv_nmos w=12u   l=10u            $ 30x the lower part, VGS near 0.25 V
+xm1b    m1s   c     f1    vss  sg13_lv_nmos w=0.4u  l=10u            $ long, lowest VT, sets 2.3 uA at tt/27 C
 xf1     f1    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, blocks M1 leakage in power-down
-xm2     c     c     d     vss  sg13_lv_nmos w=13.32u l=10u ng=3      $ 37x M1b, keeps 0.3 uA at ff/125 C, loop gain under 0.6
+xm2     c     c     d     vss  sg13_lv_nmos w=13.32u l=10u ng=2      $ 33x M1b, keeps 0.27 uA at ff/125 C, loop gain under 0.7
 xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold sets the loop voltage
 
 * ----------------------------------------------------------------------------
@@ -50,8 +53,8 @@ xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold
 * it never leaves saturation and its drain moves little when it reconnects.
 * Both switches of a pair take the same gate signal, with opposite device
 * types, so the pair can never be open or shorted by a skew between chg and chgb.
-xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 copy of the branch current
-xmc3    o3    b     s3    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ cascode for output resistance
+xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy of the branch current
+xmc3    o3    b     s3    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ cascode for output resistance
 xsp     vc    chgb  o3    vdd  sg13_lv_pmos w=1u    l=0.13u          $ steering, small charge injection
 xspd    o3    chgb  park  vss  sg13_lv_nmos w=0.5u  l=0.13u          $ dump while discharging
 xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ as the sink diode, parks o3 near vl
@@ -59,17 +62,17 @@ xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ as the si
 * ----------------------------------------------------------------------------
 * Discharge sink
 * ----------------------------------------------------------------------------
-xmp4    s4    a     vdd   vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ 1:1 copy feeding the sink diode
-xmc4    e     b     s4    vdd  sg13_lv_pmos w=96u   l=2u  ng=16      $ cascode
-xne     e     e     vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ weak inversion, saturated at 0.15 V up to 125 C
-xns     o4    e     vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ 1:1 with the sink diode
+xmp4    s4    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy feeding the sink diode
+xmc4    e     b     s4    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ cascode
+xne     e     e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ long for low DIBL, VGS above 4 UT at ff/125 C
+xns     o4    e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ 1:1 with the sink diode
 xsn     vc    chgb  o4    vss  sg13_lv_nmos w=1u    l=0.13u          $ steering
 xsnd    o4    chgb  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u          $ dump from vdd while charging
 
 * ----------------------------------------------------------------------------
 * Comparator bias
 * ----------------------------------------------------------------------------
-xnb     ob    e     vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ 1:1, bias tracks the period
+xnb     ob    e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ 1:1, bias tracks the period
 xnbs    ibias en    ob    vss  sg13_lv_nmos w=1u    l=0.13u          $ series switch, ibias sits at vdd in power-down
 
 * ----------------------------------------------------------------------------
@@ -88,28 +91,5 @@ xnd1    nd    enb   vss   vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, 
 xne2    e     enb   ne    vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, stacked
 xne1    ne    enb   vss   vss  sg13_lv_nmos w=0.15u l=0.13u          $ minimum, stacked
 xvc     vc    enb   vss   vss  sg13_lv_nmos w=1u    l=0.13u          $ discharges 13 pF within 1 us
-
-* ----------------------------------------------------------------------------
-* Estimated wiring
-* ----------------------------------------------------------------------------
-cwninv   ninv   vss  1f
-cwninvn  ninvn  vss  1f
-cwenb    enb    vss  1f
-cws1     s1     vss  1f
-cws2     s2     vss  1f
-cws3     s3     vss  1f
-cws4     s4     vss  1f
-cwfb     fb     vss  1f
-cwf1     f1     vss  1f
-cwm1s    m1s    vss  1f
-cwo3     o3     vss  1f
-cwo4     o4     vss  1f
-cwe      e      vss  1f
-cwob     ob     vss  1f
-cwpa     pa     vss  1f
-cwpb     pb     vss  1f
-cwnc     nc     vss  1f
-cwnd     nd     vss  1f
-cwne     ne     vss  1f
 
 .ends tf_ref

@@ -27,22 +27,14 @@ xra2    s     en    ra    vdd  sg13_lv_pmos w=0.3u l=0.13u    $ stacked, leaks i
 
 * Actuator
 * The cascode gate b is pulled as well as the mirror gate a. Pulling a alone
-* leaves the cascodes off and the reference does not restart.
-xaa1    a     s     aa    vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls a toward mid-supply only
+* leaves the cascodes off and the reference does not restart. The long legs
+* sit at VGS = 0 while the reference runs and leak about 13 nA at ff, 125 C,
+* so each has a short s-gated device in series that blocks that leakage.
+xaa1    a     s     aa1   vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls a toward mid-supply only
+xaa3    aa1   s     aa    vss  sg13_lv_nmos w=0.15u l=0.13u  $ short, high VT blocks leakage when s is low
 xaa2    aa    en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ opens the actuator in power-down
-xab1    b     s     ab    vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls b toward mid-supply only
+xab1    b     s     ab1   vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls b toward mid-supply only
+xab3    ab1   s     ab    vss  sg13_lv_nmos w=0.15u l=0.13u  $ short, high VT blocks leakage when s is low
 xab2    ab    en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ opens the actuator in power-down
-
-* ----------------------------------------------------------------------------
-* Estimated wiring
-* ----------------------------------------------------------------------------
-cwninv   ninv   vss  1f
-cwninvn  ninvn  vss  1f
-cwenb    enb    vss  1f
-cws      s      vss  1f
-cwsb     sb     vss  1f
-cwra     ra     vss  1f
-cwaa     aa     vss  1f
-cwab     ab     vss  1f
 
 .ends tf_startup

@@ -192,3 +192,56 @@ ss, -40 C, or calibration corners that share the supplies of the extremes.
 The frequency sigma under mismatch before trim is 6.5 % at tt, 27 C
 (30 samples), against the 1.5 % stretch row. MR at minimum length
 (0.73 um by 0.13 um) and the narrow lower part of M1 dominate.
+
+6 Changed plan for the corners
+==============================
+
+The first cut left its regime at both ends of the range. The second sizing
+changes the reference as follows, with the architecture otherwise kept. The
+plan went to a fresh reviewer before the sizing was settled, and its findings
+(W1 to W6) are in the design review.
+
+- The PMOS mirror, its cascodes and copies run at W/L = 12 (24/2 um in four
+  fingers) instead of 48, and the cascode bias device at W/L = 3. The diode
+  side then keeps a larger VSG when hot.
+- Each long actuator leg of the start-up has a minimum-length device in
+  series, gated by s, which blocks the leakage of the long leg while the
+  reference runs.
+- The sink diode, the sink and the comparator bias copy are 2/4 um devices.
+  The long channel cuts drain-induced barrier lowering, and the small W/L
+  keeps the diode's VGS above 4 UT at ff, 125 C.
+- The classic arrangement, with M1 diode-connected and MR degenerating M2, was
+  rejected. With a diode-connected MOS as the resistor its operating point has
+  a return ratio above one, so it has no stable running state.
+
+6.1 Headroom at ss, 1.08 V, -40 C
+---------------------------------
+
+Node c is the voltage of the M2 and MR diodes, so it sits near VT2 + VT(MR)
+at the cold end whatever M1 is. At ff, 125 C both devices are in weak
+inversion and the loop gain is about 4 n UT / Vov1, so it stays under 0.8 only
+while their current densities are high enough. The same densities set c at
+-40 C. Every sizing tried moved along that line (``scripts/spice-run`` DC
+sweeps, schematic):
+
+- Without the M2-side cascode the supply shift at ss, 27 C rose to 2.05 %
+  (W1), so the cascode stays.
+- M2 in the kit's isolbox, with its bulk on d, lowered c by 0.06 V at ss,
+  -40 C and cut the supply shift of the DC current there from 11 % to 2.8 %,
+  but raised the loop gain at ff, 125 C to 0.82 with 0.16 uA of current.
+- MR's bulk on d as well (one isolbox for both) lowered c to 0.87 V but put
+  the hot loop gain at 1.0. Narrowing M2 four times to restore the hot end
+  brought c back to 1.02 V.
+
+The case stays open. It is the project's supply_shift_extremes row, listed
+with its figure in signoff/pending.
+
+6.2 Timestep failures without the core's wire loads
+---------------------------------------------------
+
+Once the estimated wire loads left the core, the sf runs at -40 C and 50 C and
+one mismatch sample at tt stopped with "timestep too small" at node vref, on
+the schematic and on the extracted core. The same runs passed with
+reltol = 1e-4, with rshunt = 1e12 and with gmin = 1e-15, so the failure is a
+marginal step-size event rather than a circuit fault. Every bench now runs
+with reltol = 1e-4, which takes about 30 % longer.

@@ -155,3 +155,127 @@ changed plan has not had an independent review yet.
        3.66 to 3.75. The rest needs a regenerative comparator or a
        different steering scheme.
      - ratio row at seven temperatures and three corners.
+
+3 Review of the first cut
+=========================
+
+The first cut was reviewed on the schematic before the corners were closed,
+with DC sweeps of the reference and single-corner runs of the whole macro.
+Its findings and their cover are listed in the table below. Figures come from
+``make refdc`` (schematic reference, six supply and process corners) unless a
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - ff, 125 C: VSG of the W/L 48 mirror is about 100 mV, the diode side
+       leaves saturation and the copies run 5 % above the branch current.
+     - blocks
+     - The mirror runs at W/L 12. Most of the 5 % was the actuator leakage
+       of V3, which M1 does not see. Copy over branch current is now 0.999
+       to 1.008 at every corner. The diode-side cascode still sits 0.126 V
+       below its saturation voltage at ff, 125 C (W2).
+     - ``make refdc`` prints the copy ratios and margins.
+   * - V2
+     - ss, 1.08 V, -40 C: c = 1.026 V and the M2-side pair is in triode. The
+       frequency moves 9 % across the supply at -40 C.
+     - blocks
+     - Open. Node c sits near VT2 + VT(MR) at the cold end, and the device
+       densities that would lower it raise the loop gain at ff, 125 C above
+       0.8. Removing the M2-side cascode broke supply_shift at 27 C (W1),
+       and M2 in an isolbox, with or without MR's bulk on d, traded c
+       against the hot loop gain along the same line (design notes 6).
+     - supply_shift_extremes row (pending with its figure), ``make refdc``.
+   * - V3
+     - ff, 125 C: the long actuator legs of the start-up leak 12.9 nA from a.
+     - blocks
+     - Each long leg has a minimum-length device in series, gated by s.
+       With and without the clamps and the start-up, the hot current now
+       differs by 0.24 % at ff, 1.32 V, 125 C.
+     - ``make refleak`` at ff (both supplies), tt and ss, 125 C.
+   * - V4
+     - The sink carries 1.5 (tt) to 2.8 (ff) times the source current at
+       125 C, because its diode sits at a VGS of a few UT.
+     - blocks
+     - The sink diode, the sink and the comparator bias copy are 2/4 um
+       devices. Discharge over charge current is now 0.88 to 1.10 over
+       every corner and temperature, with vc held at either threshold. A
+       cascode does not fit under vc = 0.15 V, and the diode's VGS varies
+       from 0.1 to 0.45 V, so the remaining spread stays.
+     - ``make refdc`` prints discharge over charge at both thresholds.
+   * - V5
+     - Frequency sigma under mismatch is 6.5 % against the 1.5 % stretch row.
+     - risks
+     - Not addressed in this sizing. A wider MR with a narrower M2 raised
+       the hot loop gain to 0.80.
+     - freq_sigma stretch row.
+   * - V6
+     - The speed ratio is 3.662 at ff, 125 C, 1.7 % from its limit, before
+       layout parasitics.
+     - risks
+     - The drawn core is extracted and simulated in the ratio row.
+     - ratio row on the extracted core.
+
+4 Review of the changed plan
+============================
+
+The changed plan of the design notes (section 6) went to a reviewer who had
+no part in it, with the specification, before the sizing was settled. The
+reviewer ran DC sweeps, the supply, start, idd and refstart benches on the
+schematic, and no sign-off. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - Without its cascode the M2-side copy moves the frequency 2.05 % across
+       the supply at ss, 27 C, and 10.5 % at ss, -40 C.
+     - blocks
+     - The cascode is back. The -40 C case stays open with V2.
+     - supply_shift row; supply_shift_extremes row.
+   * - W2
+     - The diode-side cascode mc1 is 0.126 V short of saturation at ff,
+       1.32 V, 125 C.
+     - risks
+     - A mirror at W/L 6 left the same margin (-0.127 V), because the
+       saturation voltage grows with the gate drive. The copy ratio that
+       this could move stays within 1.008.
+     - ``make refdc``; trim row at fast.
+   * - W3
+     - The 2/4 um sink is 9 to 39 mV short of saturation at vc = 0.15 V.
+     - risks
+     - Wider sinks (4/4 and 8/4 um) raised discharge over charge at ff,
+       125 C to 1.21 and 1.41, and a 2/8 um sink lowered it to 0.82 at ss.
+       The 2/4 um sink is kept.
+     - ``make refdc``; trim row at the three corners.
+   * - W4
+     - The idd bench measured the enabled current up to the 12th rising
+       edge, which comes after the end of its 32 us run at ff, 125 C.
+     - risks
+     - The bench averages over rising edges 4 to 10 in a 40 us run.
+     - idd rows at every corner.
+   * - W5
+     - The broken-loop bench opened the loop at the M2-side cascode, which
+       the plan had removed.
+     - risks
+     - The cascode is back, so ``make refbreak`` runs as before.
+     - ``make refbreak``.
+   * - W6
+     - The estimated wire loads of the core were removed while the core was
+       still simulated as a schematic.
+     - risks
+     - The drawn core is extracted and replaces the schematic in every row.
+     - every row of the sign-off, on the extracted core.

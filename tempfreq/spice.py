@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 REPO_ROOT  = Path(__file__).resolve().parents[1]
-ERROR_LINE = re.compile(r"^\s*error\b|fatal|timestep too small", re.IGNORECASE | re.MULTILINE)
+ERROR_LINE = re.compile(r"^[ \t]*error\b|fatal|timestep too small", re.IGNORECASE | re.MULTILINE)
 TEMP_LINE  = re.compile(r"^[ \t]*\.temp\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -44,6 +44,15 @@ def replace_temp(header, temp):
     return TEMP_LINE.sub(f".temp {temp:g}", header)
 
 
+def error_line(text):
+    """The first line of an ngspice log that reports an error, or None."""
+    match = ERROR_LINE.search(text)
+    if not match:
+        return None
+    start = text.rfind("\n", 0, match.start()) + 1
+    return text[start:].splitlines()[0].strip()
+
+
 def run_deck(deck, folder, output="out.txt", timeout=3600):
     """Run ngspice -b on the deck text in folder and return the output path."""
     folder = Path(folder)
@@ -64,11 +73,8 @@ def run_deck(deck, folder, output="out.txt", timeout=3600):
         except subprocess.TimeoutExpired:
             raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
 
-    text = log.read_text(errors="replace")
-    match = ERROR_LINE.search(text)
-    if match:
-        start = text.rfind("\n", 0, match.start()) + 1
-        line = text[start:].splitlines()[0].strip()
+    line = error_line(log.read_text(errors="replace"))
+    if line is not None:
         raise SpiceError(f"ngspice reported '{line}' in {log}")
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with {process.returncode} in {folder}")

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from tempfreq.spice import ERROR_LINE, REPO_ROOT, SpiceError, replace_temp, run_deck, spiceinit
+from tempfreq.spice import ERROR_LINE, REPO_ROOT, SpiceError, error_line, replace_temp, run_deck, spiceinit
 
 HEADER = """\
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -71,3 +71,9 @@ def test_run_with_bad_deck_raises(tmp_path):
 def test_run_with_error_line_raises(tmp_path):
     with pytest.raises(SpiceError, match="no such vector"):
         run_deck(DIVIDER.format(write="wrdata out.txt v(b)\nwrdata out.txt v(nosuch)"), tmp_path)
+
+
+
+def test_error_line_after_blank_line():
+    assert error_line("Note: ok\n\n  \nError: measure tp5 failed\nmore\n") == "Error: measure tp5 failed"
+    assert error_line("Note: ok\nall fine\n") is None

@@ -17,7 +17,7 @@ xld     outb    out     vbench 0  sg13g2_inv_1
 
 * A short first run sizes the measured run to 20 periods after start-up.
 .control
-tran 10n 15u
+tran 10n 30u
 meas tran tp3 when v(out)=$&vhalf rise=3
 meas tran tp5 when v(out)=$&vhalf rise=5
 let tstop = tp3 + 10*(tp5 - tp3)

@@ -22,7 +22,7 @@ xld     outb    out     vbench 0  sg13g2_inv_1
 * A short first run sizes the later runs, so no run is longer than its count
 * of periods needs.
 .control
-tran 10n 15u
+tran 10n 30u
 meas tran tp3 when v(out)=$&vhalf rise=3
 meas tran tp5 when v(out)=$&vhalf rise=5
 let tper = (tp5 - tp3)/2
