@@ -245,3 +245,35 @@ the schematic and on the extracted core. The same runs passed with
 reltol = 1e-4, with rshunt = 1e12 and with gmin = 1e-15, so the failure is a
 marginal step-size event rather than a circuit fault. Every bench now runs
 with reltol = 1e-4, which takes about 30 % longer.
+
+6.3 Finger width of M2
+----------------------
+
+The first extraction of the drawn core ran 5.7 % below the schematic in
+current (1.98 against 2.10 uA of charge current at tt, 27 C, DC with vc held
+at 0.225 V), and the output frequency at tt, 27 C fell from 1.92 to 1.72 MHz.
+The layout drew M2 as two 6.66 um fingers, the schematic as three 4.44 um
+fingers, and the narrow-width shift of the threshold moves the loop. The
+schematic now has the layout's two fingers, and M1's lower part went from
+0.36 to 0.40 um to bring the fast speed back to 1.90 MHz at tt, 27 C
+(extracted core).
+
+6.4 A follower to park the sink
+-------------------------------
+
+The sink dumps from vdd while vc charges, so its drain and wiring (about 40 fF
+in the first drawn core) jump from vdd onto vc at every discharge. Parking
+that node near vh through an NMOS follower on c was tried and failed twice:
+
+- Switched by chg, the follower overlapped the steering switch driven by chgb
+  and fed vc from vdd at each edge. The speed ratio at ss, -40 C fell from
+  3.69 to 3.51 (schematic, ratio bench).
+- Switched by a PMOS on chgb, a follower drawn as a quarter of M2 (33 um2 of
+  gate) traded about 0.1 pC of channel charge with vc at every cycle, and the
+  ratio fell to 3.40.
+
+A minimum follower gained only 0.005 in ratio over the plain dump, so the
+plain PMOS dump stays and the drawn core keeps the sink, its steering switch
+and its dump at the left end of their rows, next to the spine. That brought
+the wiring on the sink node from 39 to 24 fF and on the source node from 48 to
+30 fF.

@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from .trim import fit_curvature
+from .trim import calibration_error, fit_curvature_minimax
 
 
 def read_corners(path):
@@ -32,13 +32,24 @@ def main(argv=None):
     parser.add_argument("output", help="curvature JSON to write")
     parser.add_argument("--bits", type=int, default=16, help="counter window, 2^bits clock cycles")
     parser.add_argument("--note", required=True, help="origin of the data, kept in the file")
+    parser.add_argument("--only", default="", help="comma-separated corners that the fit uses (default: all)")
+    parser.add_argument("--constant", action="store_true", help="fit c0 alone, with c1 = 0")
     args = parser.parse_args(argv)
 
     corners = read_corners(args.data)
-    c0, c1 = fit_curvature(corners.values(), args.bits)
+    chosen = [name for name in args.only.split(",") if name] or sorted(corners)
+    missing = [name for name in chosen if name not in corners]
+    if missing:
+        raise ValueError(f"{args.data}: no corner {', '.join(missing)}")
+    used = [corners[name] for name in chosen]
+    c0, c1 = fit_curvature_minimax(used, args.bits, slope_term=not args.constant)
     record = {
         "c0":          float(c0),
         "c1":          float(c1),
+        "fit":         ("minimax of the two-point trim error over the fitted corners"
+                        + (", constant curvature" if args.constant else "")),
+        "fitted":      chosen,
+        "worst_c":     round(calibration_error(used, c0, c1, args.bits), 3),
         "window_bits": args.bits,
         "corners":     sorted(corners),
         "note":        args.note,

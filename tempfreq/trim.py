@@ -5,6 +5,7 @@ import itertools
 import math
 
 import numpy as np
+from scipy.optimize import minimize
 
 from .measure import window_seconds
 
@@ -93,3 +94,42 @@ def fit_curvature(corners, bits=16):
         raise TrimError("calibration corners share one slope, so c1 is undefined")
     c1, c0 = np.polyfit(slopes, curvatures, 1)
     return c0, c1
+
+
+def calibration_error(corners, c0, c1, bits=16):
+    """Worst two-point trim error over calibration corners, on unquantised codes."""
+    errors = []
+    for points in corners:
+        codes = [f * window_seconds(bits) for _, f in points]
+        temps = [t for t, _ in points]
+        errors.append(trim_error(codes, codes, c0, c1, temps))
+    return worst(errors)
+
+
+def fit_curvature_minimax(corners, bits=16, slope_term=True):
+    """c0 and c1 that minimise the worst trim error over the calibration corners.
+
+    The least-squares line through each corner's own curvature is the start
+    point. The trim row is judged on its worst error, so the line is then moved
+    to minimise that worst error directly. Without the slope term c1 stays 0.
+    """
+    corners = [list(points) for points in corners]
+    start = fit_curvature(corners, bits)
+
+    def cost(parameters):
+        c0, c1 = (parameters[0], parameters[1]) if slope_term else (parameters[0], 0.0)
+        try:
+            return calibration_error(corners, c0, c1, bits)
+        except TrimError:
+            return math.inf
+
+    # Coarse grid around the start point, then a simplex from the best node
+    if slope_term:
+        grid = [(start[0] + d0, start[1] + d1)
+                for d0 in np.linspace(-20, 20, 41) for d1 in np.linspace(-0.2, 0.2, 41)]
+    else:
+        grid = [(c0,) for c0 in np.linspace(-40, 40, 801)]
+    best = min(grid, key=cost)
+    result = minimize(cost, best, method="Nelder-Mead",
+                      options={"xatol": 1e-4, "fatol": 1e-4, "maxiter": 4000})
+    return (float(result.x[0]), float(result.x[1])) if slope_term else (float(result.x[0]), 0.0)

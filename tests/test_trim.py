@@ -6,7 +6,8 @@ import math
 import pytest
 
 from tempfreq.measure import window_seconds
-from tempfreq.trim import TEMPERATURES, fit_curvature, solve_trim, trim_error, worst
+from tempfreq.trim import (TEMPERATURES, calibration_error, fit_curvature, fit_curvature_minimax,
+                           solve_trim, trim_error, worst)
 
 # Known law T = a + b x + c x^2, x = ln(code)
 A, B, C = 589.3, -80.0, 1.0
@@ -60,3 +61,34 @@ def test_fit_curvature_line():
 
     assert fit_curvature(corners, bits) == pytest.approx((2.6, 0.02))
     assert fit_curvature(corners[:1], bits) == pytest.approx((1.0, 0.0))
+
+
+def law_corner(b, c, bits=16):
+    a = 125 - b * 6.3 - c * 6.3**2
+    return [(t, code / window_seconds(bits)) for t, code in zip(TEMPERATURES, law_codes(a, b, c))]
+
+
+def test_minimax_fit_recovers_line():
+    corners = [law_corner(-80.0, 1.0), law_corner(-60.0, 1.4)]
+    c0, c1 = fit_curvature_minimax(corners)
+    assert calibration_error(corners, c0, c1) < 0.01
+    assert (c0, c1) == pytest.approx((2.6, 0.02), abs=0.05)
+
+
+def test_minimax_fit_beats_least_squares_on_worst_error():
+    corners = [law_corner(-80.0, 1.0), law_corner(-70.0, 1.1), law_corner(-60.0, 1.6)]
+    least = calibration_error(corners, *fit_curvature(corners))
+    minimax = calibration_error(corners, *fit_curvature_minimax(corners))
+    assert minimax < least
+
+
+def test_calibration_error_picks_the_worst_corner_in_both_orders():
+    good, bad = law_corner(-80.0, 1.0), law_corner(-80.0, 1.5)
+    assert calibration_error([good, bad], 1.0, 0.0) == calibration_error([bad, good], 1.0, 0.0) > 0.5
+
+
+def test_constant_fit_keeps_slope_term_at_zero():
+    corners = [law_corner(-80.0, 1.2), law_corner(-60.0, 1.2)]
+    c0, c1 = fit_curvature_minimax(corners, slope_term=False)
+    assert c1 == 0.0
+    assert c0 == pytest.approx(1.2, abs=0.01)
