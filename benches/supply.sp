@@ -30,12 +30,19 @@ xldlo   outlob  outlo   vddlo  0  sg13g2_inv_1
 xldmid  outmidb outmid  vddmid 0  sg13g2_inv_1
 xldhi   outhib  outhi   vddhi  0  sg13g2_inv_1
 
-.save v(outlo) v(outmid) v(outhi)
+.save v(outlo) v(outmid) v(outhi) v(tempnode)
+
+* Die temperature, read once to size the first run
+btemp   tempnode 0      v=temper
+rtemp   tempnode 0      1k
 
 .control
-* A short first run sizes the measured run to 20 periods of the slowest supply,
-* because the period grows eightfold from -40 to 125 C.
-tran 10n 20u
+* A short first run sizes the measured run to 20 periods of the slowest supply.
+* Its own length follows the die temperature, because the period grows about
+* eightfold from -40 to 125 C.
+op
+let tsize = 4u + 6*0.55u*exp(0.016*(v(tempnode) - 27))*1.5
+tran 10n $&tsize
 meas tran tp3 when v(outlo)=0.54 rise=3
 meas tran tp5 when v(outlo)=0.54 rise=5
 let tstop = tp3 + 1.2*9*(tp5 - tp3)

@@ -159,13 +159,14 @@ With ngspice's default tolerances the whole macro stopped with "timestep too
 small" at comparator decisions at most corners, and the frequencies it did
 give were 4 to 7 % away from converged ones. The default charge tolerance
 (1e-14 C) is larger than the channel charge of the small logic devices, so
-their timestep control was lost. Every bench runs with
-``method=gear reltol=3e-4 abstol=1e-13 chgtol=1e-16``, which agrees within
+their timestep control was lost. The first cut ran every bench with
+``method=gear reltol=3e-4 abstol=1e-13 chgtol=1e-16``, which agreed within
 0.01 % with reltol = 1e-4. An absolute current tolerance of 1e-14 A stopped
 the power-down instance at ss, -40 C, where every current is a few picoamperes
-and the model's own numerical noise exceeded it. Every inner node also carries its estimated
-wiring, because nodes at device capacitance alone stalled the timestep
-control as well.
+and the model's own numerical noise exceeded it. Every inner node of the
+schematic blocks also carries its estimated wiring, because nodes at device
+capacitance alone stalled the timestep control as well. Since the core lost
+its estimated wiring, reltol is 1e-4 (section 6.2).
 
 5 Trim
 ======
@@ -186,11 +187,38 @@ fs at 1.20 V does not predict ss and ff, which differ in supply as well. The
 row stays pending. The next attempts are a reference with more headroom at
 ss, -40 C, or calibration corners that share the supplies of the extremes.
 
-5.2 Mismatch
+5.2 Attempt 2: the resized reference
+------------------------------------
+
+With the reference of section 6, the extracted core, and c0 and c1 fitted
+again by least squares on sf and fs at 1.08, 1.20 and 1.32 V, the trim error
+was 0.40 C at tt, 4.41 C at ss and 15.9 C at ff (``signoff sim
+signoff/tempfreq.toml trim`` on commit 3716b6a, extracted core). Each
+corner alone is close to a quadratic in ln(code): the best curvature of each
+leaves 0.22 C at ff and 0.30 C at tt. The best curvatures of tt, ff and of sf
+and fs at 1.20 and 1.32 V all lie between -12.4 and -14.0. The runs at
+1.08 V bend at the cold end (section 6.1), so sf at 1.08 V wants -18.6 and ss
+-28.4, and even its own best curvature leaves 3.74 C at ss. The least-squares
+line through the six calibration runs was pulled by the sf run at 1.08 V and
+extrapolated to -20 at the flatter slope of ff.
+
+5.3 Attempt 3: constant curvature
+---------------------------------
+
+The curvature is a constant, fitted by minimising the worst trim error over
+the sf and fs runs at 1.20 and 1.32 V, which keep the reference in its
+regime (c = -13.47, worst 0.83 C on those runs). The 1.08 V runs stay in the
+record but not in the fit. On the frequencies of attempt 2 this law gives
+0.45 C at tt, 1.89 C at ff and 9.9 C at ss. The slow corner stays out of
+reach while the M2-side pair leaves saturation at 1.08 V and -40 C, so
+trim_error stays pending with its figures from the sign-off run.
+
+5.4 Mismatch
 ------------
 
-The frequency sigma under mismatch before trim is 6.5 % at tt, 27 C
-(30 samples), against the 1.5 % stretch row. MR at minimum length
+The frequency sigma under mismatch before trim is 7.6 % at tt, 27 C
+(30 samples, schematic, ``signoff sim`` of the freq bench before the layout
+was drawn), against the 1.5 % stretch row. MR at minimum length
 (0.73 um by 0.13 um) and the narrow lower part of M1 dominate.
 
 6 Changed plan for the corners
