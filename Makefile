@@ -65,14 +65,14 @@ clean:
 	rm -rf build
 
 # Each block's shortest bench at the crossings of the corner ranges
-crossings:
+crossings: extract
 	$(PYTHON) benches/design/crossings.py
 
 # Trim error at every supply, and over mismatch samples
-trim-supplies:
+trim-supplies: extract
 	$(PYTHON) benches/design/trimsweep.py supplies
 
-trim-mismatch:
+trim-mismatch: extract
 	$(PYTHON) benches/design/trimsweep.py mismatch
 
 # Trim curvature fitted on the sf and fs corners, committed with its runs

@@ -3,7 +3,8 @@ start: first full period after enable, restart and supply ramp
 vbench  vbench  0       {vdd}
 .csparam vhalf = {vdd/2}
 
-* Enable at 1 us, power-down at 14 us, restart at 18 us
+* Enable at 1 us, power-down after a window w, restart 4 us later, and the
+* run ends a window w after the restart. The .control section sets the times.
 vsupa   vdda    0       {vdd}
 vrefa   vrefas  0       {vref}
 rrefa   vrefas  vrefa   100
@@ -23,24 +24,44 @@ xrgb    rgb     vddb    vddb   0  sg13g2_inv_1
 xb      vddb 0 vrefb enb rgb outb  tempfreq
 xldb    outbb   outb    vddb   0  sg13g2_inv_1
 
-.save v(outa) v(outb) v(xb.xcore.xstart.s) v(ena)
+.save v(outa) v(outb) v(ena) v(tempnode)
+
+* Die temperature, read once to size the windows
+btemp   tempnode 0      v=temper
+rtemp   tempnode 0      1k
 
 * A full period runs from one rising edge of out to the next, so the first
 * one after an event ends at the second rising edge after it.
+* The window after each event is about six periods and 4 us, estimated from
+* the die temperature, because the period grows about eightfold from -40 to
+* 125 C. It is at most 21 us, just past the 20 us limit; a first period that
+* has not ended within it gives no value, which fails the row.
 .control
-tran 10n 36u
+op
+let w = 4u + 6*0.55u*exp(0.016*(v(tempnode) - 27))*1.5
+if w > 21u
+  let w = 21u
+end
+let tpd  = 1u + w
+let tpd1 = tpd + 1n
+let tre  = tpd + 4u
+let tre1 = tre + 1n
+let tstop = tre + w
+let vs = $&vhalf*2
+alter @vena[pwl] = [ 0 $&vs 1u $&vs 1.001u 0 $&tpd 0 $&tpd1 $&vs $&tre $&vs $&tre1 0 ]
+* The transient starts a new plot, so the restart time goes on as a variable.
+set tre = $&tre
+tran 10n $&tstop
 meas tran ten  when v(ena)=$&vhalf rise=1
-meas tran tre  when v(ena)=$&vhalf rise=2
+meas tran tren when v(ena)=$&vhalf rise=2
 meas tran ta2  when v(outa)=$&vhalf rise=2 td=1u
-meas tran tr2  when v(outa)=$&vhalf rise=2 td=18u
+meas tran tr2  when v(outa)=$&vhalf rise=2 td=$tre
 meas tran tb2  when v(outb)=$&vhalf rise=2 td=5u
-meas tran s_ramp_v find v(xb.xcore.xstart.s) at=5u
 let t_enable_us  = (ta2 - ten)*1e6
-let t_restart_us = (tr2 - tre)*1e6
+let t_restart_us = (tr2 - tren)*1e6
 let t_ramp_us    = (tb2 - 5u)*1e6
 echo "t_enable_us = $&t_enable_us"
 echo "t_restart_us = $&t_restart_us"
 echo "t_ramp_us = $&t_ramp_us"
-echo "s_ramp_v = $&s_ramp_v"
 .endc
 .end

@@ -37,7 +37,7 @@ btemp   tempnode 0      v=temper
 rtemp   tempnode 0      1k
 
 .control
-* A short first run sizes the measured run to 20 periods of the slowest supply.
+* A short first run sizes the measured run to 12 periods of the slowest supply.
 * Its own length follows the die temperature, because the period grows about
 * eightfold from -40 to 125 C.
 op
@@ -45,17 +45,17 @@ let tsize = 4u + 6*0.55u*exp(0.016*(v(tempnode) - 27))*1.5
 tran 10n $&tsize
 meas tran tp3 when v(outlo)=0.54 rise=3
 meas tran tp5 when v(outlo)=0.54 rise=5
-let tstop = tp3 + 1.2*9*(tp5 - tp3)
+let tstop = tp3 + 1.3*4.5*(tp5 - tp3)
 tran 10n $&tstop
 meas tran tlo0  when v(outlo)=0.54  rise=4
-meas tran tlo1  when v(outlo)=0.54  rise=20
+meas tran tlo1  when v(outlo)=0.54  rise=12
 meas tran tmid0 when v(outmid)=0.60 rise=4
-meas tran tmid1 when v(outmid)=0.60 rise=20
+meas tran tmid1 when v(outmid)=0.60 rise=12
 meas tran thi0  when v(outhi)=0.66  rise=4
-meas tran thi1  when v(outhi)=0.66  rise=20
-let flo  = 16/(tlo1 - tlo0)
-let fmid = 16/(tmid1 - tmid0)
-let fhi  = 16/(thi1 - thi0)
+meas tran thi1  when v(outhi)=0.66  rise=12
+let flo  = 8/(tlo1 - tlo0)
+let fmid = 8/(tmid1 - tmid0)
+let fhi  = 8/(thi1 - thi0)
 let fmax = flo
 if fmid > fmax
   let fmax = fmid

@@ -40,10 +40,10 @@ xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot swit
 * sets the current. The wide upper part sits in weak inversion and holds the
 * lower drain near 0.5 V, because a follows vdd and a plain M1 (VA near 20 V
 * at any length) moved the current by 2.1 % across 1.08 to 1.32 V.
-xm1     a     c     m1s   vss  sg13_lv_nmos w=12u   l=10u            $ 30x the lower part, VGS near 0.25 V
-xm1b    m1s   c     f1    vss  sg13_lv_nmos w=0.4u  l=10u            $ long, lowest VT, sets 2.3 uA at tt/27 C
+xm1     a     c     m1s   vss  sg13_lv_nmos w=12u   l=10u            $ 31x the lower part, VGS near 0.25 V
+xm1b    m1s   c     f1    vss  sg13_lv_nmos w=0.385u l=10u           $ long, lowest VT, sets about 2 uA at tt/27 C
 xf1     f1    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, blocks M1 leakage in power-down
-xm2     c     c     d     vss  sg13_lv_nmos w=13.32u l=10u ng=2      $ 33x M1b, keeps 0.27 uA at ff/125 C, loop gain under 0.7
+xm2     c     c     d     vss  sg13_lv_nmos w=13.32u l=10u ng=2      $ 35x M1b, keeps 0.27 uA at ff/125 C, loop gain under 0.75
 xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold sets the loop voltage
 
 * ----------------------------------------------------------------------------

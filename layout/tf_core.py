@@ -51,7 +51,7 @@ PAIR = [
     ptap(), ndummy(6, 10),
     nmos("xm2",  6.66, 10,   1, "c",   "c", "d"),
     nmos("xm1",  6,    10,   1, "a",   "c", "m1s"),
-    nmos("xm1b", 0.4,  10,   1, "m1s", "c", "f1"),
+    nmos("xm1b", 0.385, 10,   1, "m1s", "c", "f1"),
     nmos("xm1",  6,    10,   1, "a",   "c", "m1s"),
     nmos("xm2",  6.66, 10,   1, "c",   "c", "d"),
     ndummy(6, 10), ptap(),

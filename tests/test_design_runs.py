@@ -25,6 +25,15 @@ def limits():
     return crossings.load_limits(CASES / "limits.toml")
 
 
+@pytest.fixture
+def core(monkeypatch, tmp_path):
+    """A stand-in for the extracted core, which the crossings need to exist."""
+    extracted = tmp_path / "extracted_tf_core.spice"
+    extracted.write_text(".subckt tf_core vdd\n.ends\n")
+    monkeypatch.setattr(crossings, "EXTRACTED", extracted)
+    return extracted
+
+
 def finished(stdout="", returncode=0, stderr=""):
     return subprocess.CompletedProcess([], returncode, stdout=stdout, stderr=stderr)
 
@@ -218,19 +227,27 @@ def test_spice_run_gets_passives(monkeypatch):
     assert calls[0][0][1:] == ["benches/idd.sp", "ss", "1.08", "-40"]
     assert (calls[0][1]["RES"], calls[0][1]["CAP"]) == ("bcs", "bcs")
     assert "RES" not in calls[1][1] and "CAP" not in calls[1][1]
+    assert calls[0][1]["CORE"] == str(crossings.EXTRACTED)
+
+
+def test_crossings_without_extracted_core_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(crossings, "OUTPUT", tmp_path)
+    monkeypatch.setattr(crossings, "EXTRACTED", tmp_path / "missing.spice")
+    monkeypatch.setattr(crossings, "run_bench", lambda deck, crossing: pytest.fail("ran without a core"))
+    assert crossings.main(["--bench", "idd", "--crossing", "ss_1.08_-40", "--jobs", "1"]) == 1
 
 
 # ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
-def test_crossings_exit_on_failure(monkeypatch, tmp_path):
+def test_crossings_exit_on_failure(monkeypatch, tmp_path, core):
     monkeypatch.setattr(crossings, "OUTPUT", tmp_path)
     monkeypatch.setattr(crossings, "run_bench", lambda deck, crossing: {"failure": "ngspice is not on PATH"})
     assert crossings.main(["--bench", "idd", "--crossing", "ss_1.08_-40", "--jobs", "1"]) == 1
     assert "FAILED ngspice is not on PATH" in (tmp_path / "table.txt").read_text()
 
 
-def test_crossings_exit_zero_on_miss(monkeypatch, tmp_path):
+def test_crossings_exit_zero_on_miss(monkeypatch, tmp_path, core):
     result = {"names": ["pd_na"], "values": {"pd_na": 900.0}, "problems": []}
     monkeypatch.setattr(crossings, "OUTPUT", tmp_path)
     monkeypatch.setattr(crossings, "run_bench", lambda deck, crossing: result)
@@ -241,13 +258,16 @@ def test_crossings_exit_zero_on_miss(monkeypatch, tmp_path):
 def test_trimsweep_exit_on_failure(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     monkeypatch.setattr(trimsweep, "BUILD", tmp_path)
+    extracted = tmp_path / "tf_core.spice"
+    extracted.write_text(".subckt tf_core vdd\n.ends\n")
+    monkeypatch.setattr(trimsweep, "EXTRACTED", extracted)
     monkeypatch.setattr(trimsweep, "run_case", lambda case, *args: {"failure": "trim.py exited 1"})
     assert trimsweep.main(["supplies", "--only", "ff_1.32", "--jobs", "1"]) == 1
     table = (tmp_path / "trim-supplies" / "table.txt").read_text()
     assert "FAILED" in table and "not run" in table
 
 
-def test_changed_circuits_fail(monkeypatch, tmp_path):
+def test_changed_circuits_fail(monkeypatch, tmp_path, core):
     result = {"names": ["pd_na"], "values": {"pd_na": 100.0}, "problems": []}
     digests = iter(["aaaaaaaaaaaa", "bbbbbbbbbbbb"])
     monkeypatch.setattr(crossings, "OUTPUT", tmp_path)

@@ -17,6 +17,7 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "tempfreq.limits.toml"
 OUTPUT = ROOT / "build" / "design" / "crossings"
+EXTRACTED = ROOT / "build" / "extracted" / "tf_core.spice"
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 ECHO_LINE   = re.compile(r"^\s*echo\s+\"([A-Za-z_]\w*)\s*=\s*\$&", re.IGNORECASE | re.MULTILINE)
@@ -207,6 +208,7 @@ def run_pool(function, jobs, workers):
 def run_bench(deck, crossing):
     names = deck_figures((ROOT / deck).read_text())
     environment = dict(os.environ)
+    environment["CORE"] = str(EXTRACTED)
     for variable in ("RES", "CAP"):
         environment.pop(variable, None)
         if crossing.passives:
@@ -251,6 +253,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+
+    # The drawn core as extracted stands in for its schematic, as in the sign-off.
+    if not EXTRACTED.is_file():
+        print(f"crossings: {EXTRACTED} is missing; run make extract first", file=sys.stderr)
+        return 1
 
     limits = load_limits()
     decks = [deck for deck in BENCHES if not args.bench or bench_name(deck) in args.bench]

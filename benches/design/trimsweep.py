@@ -192,7 +192,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     netlist = work / "blocks.spice"
     pdk = pdk_root()
-    netlist.write_text(netlist_text(ROOT, f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice"))
+    netlist.write_text(netlist_text(ROOT, f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice", EXTRACTED))
     options = spice_options()
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
     rows = limit_rows(load_limits(), "trim", "error_c")

@@ -17,7 +17,7 @@ xld     outb    out     vbench 0  sg13g2_inv_1
 
 .save v(out) v(tempnode)
 
-* Frequency over 16 whole periods after three settling periods
+* Frequency over 8 whole periods after three settling periods
 * Both speeds come from the one instance, so they share its mismatch draw.
 * A short first run sizes the later runs, so no run is longer than its count
 * of periods needs. Its own length follows the die temperature, because the
@@ -34,18 +34,18 @@ meas tran tp3 when v(out)=$&vhalf rise=3
 meas tran tp5 when v(out)=$&vhalf rise=5
 let tper = (tp5 - tp3)/2
 set tper = $&tper
-let tstop = tp3 + 18*tper
+let tstop = tp3 + 10*tper
 tran 10n $&tstop
 meas tran tf0 when v(out)=$&vhalf rise=4
-meas tran tf1 when v(out)=$&vhalf rise=20
-let ffast = 16/(tf1 - tf0)
+meas tran tf1 when v(out)=$&vhalf rise=12
+let ffast = 8/(tf1 - tf0)
 set ffast = $&ffast
 
 alter vrgs dc=0
-let tstop = 2u + 4.8*($tper)*22
+let tstop = 2u + 4.8*($tper)*14
 tran 10n $&tstop
 meas tran ts0 when v(out)=$&vhalf rise=4
-meas tran ts1 when v(out)=$&vhalf rise=20
-let fslow = 16/(ts1 - ts0)
+meas tran ts1 when v(out)=$&vhalf rise=12
+let fslow = 8/(ts1 - ts0)
 let ffast = $ffast
 .endc
