@@ -66,7 +66,7 @@ clean:
 
 # Each block's shortest bench at the crossings of the corner ranges
 crossings: extract
-	$(PYTHON) benches/design/crossings.py
+	$(PYTHON) benches/design/crossings.py --jobs 8
 
 # Trim error at every supply, and over mismatch samples
 trim-supplies: extract
