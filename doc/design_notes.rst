@@ -168,6 +168,55 @@ schematic blocks also carries its estimated wiring, because nodes at device
 capacitance alone stalled the timestep control as well. Since the core lost
 its estimated wiring, reltol is 1e-4 (section 6.2).
 
+4.2 Sign-off time
+-----------------
+
+The whole ``make test`` of commit 2bac7a8 took 31 min 46 s on 8 cores, over
+the 30 minute budget of CI, with the extracted core and reltol = 1e-4. The
+supply runs (three macros for about 24 periods, 380 to 480 s each) and the
+start runs (a fixed 36 us, up to 585 s at -40 C, where the output runs
+fastest) were the longest. The changes:
+
+- The frequency, ratio and supply benches average 8 periods instead of 16,
+  after the same three settling periods. On the extracted core at ff,
+  1.32 V, 125 C the fast frequency moved by 0.12 % (0.276078 to
+  0.275749 MHz) and the slow one not at all (``scripts/spice-run`` of the
+  freq bench before and after, commit b36cbc4).
+- The start bench sizes the window after each event from the die
+  temperature, about six periods and 4 us, at most 21 us. A first period
+  that has not ended within it gives no value and fails its row. Its runs
+  at the fast corner fell from 585 to 146 s at -40 C and from 294 to 112 s
+  at 27 C.
+
+The whole ``make test`` of commit 9201848 then took 19 min 58 s.
+
+4.3 A probe of an inner node of the extracted core
+--------------------------------------------------
+
+The start bench printed the latch node s of its supply-ramp instance for
+information, through the hierarchical name xb.xcore.xstart.s. The extracted
+core is flat, so the node no longer existed, and the ngspice error failed all
+three start rows at every corner in the sign-off run of commit 2bac7a8. The
+probe is gone; the ramp row judges the same case by the output.
+
+4.4 Probes in the crossing runs
+--------------------------------
+
+The first ``make crossings`` on the extracted core (45 runs) failed all five
+refstart runs: the bench probes the latch nodes as xcorea.xstart.s, which the
+sign-off renames for the flat extracted netlist but ``scripts/spice-run`` did
+not. spice-run now renames such probes in the same way when it runs the
+extracted core, and the second run gave all 45 runs without a failure.
+
+4.5 The start-up fault on the drawn core
+----------------------------------------
+
+In the same run the planted start-up fault no longer applied, because the
+actuator legs had changed, and it patched only the schematic, which the rows
+no longer simulate once the core is extracted. The patch now removes the
+cascode leg from the schematic and from the layout script alike, the fault's
+build draws the core again, and the extracted core carries the fault.
+
 5 Trim
 ======
 
@@ -209,17 +258,26 @@ The curvature is a constant, fitted by minimising the worst trim error over
 the sf and fs runs at 1.20 and 1.32 V, which keep the reference in its
 regime (c = -13.47, worst 0.83 C on those runs). The 1.08 V runs stay in the
 record but not in the fit. On the frequencies of attempt 2 this law gives
-0.45 C at tt, 1.89 C at ff and 9.9 C at ss. The slow corner stays out of
-reach while the M2-side pair leaves saturation at 1.08 V and -40 C, so
-trim_error stays pending with its figures from the sign-off run.
+0.45 C at tt, 1.89 C at ff and 9.9 C at ss. Fitted again on the resized
+core of section 6.3 (c = -13.51, worst 0.78 C on the fitted runs, ``make
+calibration`` on commit b36cbc4), it leaves 0.46 C at tt, 2.00 C at ff and
+9.01 C at ss (sign-off run of commit 9201848, extracted core). The slow
+corner stays out of reach while the M2-side pair leaves saturation at 1.08 V
+and -40 C, so trim_error stays pending with these figures.
 
 5.4 Mismatch
 ------------
 
-The frequency sigma under mismatch before trim is 7.6 % at tt, 27 C
+The frequency sigma under mismatch before trim was 7.6 % at tt, 27 C
 (30 samples, schematic, ``signoff sim`` of the freq bench before the layout
-was drawn), against the 1.5 % stretch row. MR at minimum length
-(0.73 um by 0.13 um) and the narrow lower part of M1 dominate.
+was drawn) and is 8.95 % in the sign-off run of commit 9201848 (30 samples,
+extracted core), against the 1.5 % stretch row. The reference was resized
+between the two runs as well, so they do not separate the causes. MR at
+minimum length (0.73 um by 0.13 um) and the narrow lower part of M1 set the
+current and have the smallest gate areas of the loop. Each sample trimmed on
+its own keeps within 0.68 C (``make trim-mismatch``, 10 samples at tt, the
+datasheet's section on design runs), so the spread costs trim range rather
+than accuracy.
 
 6 Changed plan for the corners
 ==============================
@@ -262,7 +320,11 @@ sweeps, schematic):
   brought c back to 1.02 V.
 
 The case stays open. It is the project's supply_shift_extremes row, listed
-with its figure in signoff/pending.
+with its figure in signoff/pending: 11.2 % at ss, -40 C, and at most 1.82 %
+elsewhere (sign-off run of commit 9201848, extracted core). A lever not yet
+tried is a change of topology, with MR in the gate path of M2 fed by a
+copied current, so that c is one gate-source voltage instead of two; it
+would go to a reviewer first.
 
 6.2 Timestep failures without the core's wire loads
 ---------------------------------------------------
@@ -285,6 +347,14 @@ fingers, and the narrow-width shift of the threshold moves the loop. The
 schematic now has the layout's two fingers, and M1's lower part went from
 0.36 to 0.40 um to bring the fast speed back to 1.90 MHz at tt, 27 C
 (extracted core).
+
+After the rows were reordered for short steering nodes (section 6.4), the
+sign-off run of commit 2bac7a8 gave 2.058 MHz at the fast and 0.557 MHz at
+the slow speed at tt, 27 C, so freq_slow_typ was missed. With M1's lower part
+at 0.37 um the speeds were 1.820 and 0.492 MHz (``signoff sim
+signoff/tempfreq.toml freq --corner typical``, extracted core). At 0.385 um
+both lie inside their windows with about equal margin: 1.937 and 0.524 MHz
+(sign-off run of commit 9201848, extracted core).
 
 6.4 A follower to park the sink
 -------------------------------

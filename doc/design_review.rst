@@ -198,14 +198,14 @@ row names another run.
      - blocks
      - Each long leg has a minimum-length device in series, gated by s.
        With and without the clamps and the start-up, the hot current now
-       differs by 0.24 % at ff, 1.32 V, 125 C.
+       differs by at most 0.28 % (ff, 1.08 V, 125 C).
      - ``make refleak`` at ff (both supplies), tt and ss, 125 C.
    * - V4
      - The sink carries 1.5 (tt) to 2.8 (ff) times the source current at
        125 C, because its diode sits at a VGS of a few UT.
      - blocks
      - The sink diode, the sink and the comparator bias copy are 2/4 um
-       devices. Discharge over charge current is now 0.88 to 1.10 over
+       devices. Discharge over charge current is now 0.87 to 1.10 over
        every corner and temperature, with vc held at either threshold. A
        cascode does not fit under vc = 0.15 V, and the diode's VGS varies
        from 0.1 to 0.45 V, so the remaining spread stays.
@@ -214,13 +214,15 @@ row names another run.
      - Frequency sigma under mismatch is 6.5 % against the 1.5 % stretch row.
      - risks
      - Not addressed in this sizing. A wider MR with a narrower M2 raised
-       the hot loop gain to 0.80.
+       the hot loop gain to 0.80. The sigma is 8.95 % on the extracted core
+       (sign-off run of commit 9201848).
      - freq_sigma stretch row.
    * - V6
      - The speed ratio is 3.662 at ff, 125 C, 1.7 % from its limit, before
        layout parasitics.
      - risks
-     - The drawn core is extracted and simulated in the ratio row.
+     - The drawn core is extracted and simulated in the ratio row: 3.654
+       at worst (ff, -40 C, sign-off run of commit 9201848).
      - ratio row on the extracted core.
 
 4 Review of the changed plan
@@ -255,7 +257,7 @@ schematic, and no sign-off. The findings are listed in the table below.
        this could move stays within 1.008.
      - ``make refdc``; trim row at fast.
    * - W3
-     - The 2/4 um sink is 9 to 39 mV short of saturation at vc = 0.15 V.
+     - The 2/4 um sink is 22 to 42 mV short of saturation at vc = 0.15 V.
      - risks
      - Wider sinks (4/4 and 8/4 um) raised discharge over charge at ff,
        125 C to 1.21 and 1.41, and a 2/8 um sink lowered it to 0.82 at ss.

@@ -21,11 +21,13 @@ and draws nothing once the reference runs.
 
 ## 1 Blocks
 
-The blocks are hand-written SPICE on sg13_lv devices, one block a file.
+The blocks are hand-written SPICE on sg13_lv devices, one block a file. The
+core is also drawn, by a short klayout.db script, and every row of the macro
+simulates its extracted netlist.
 
 | Block | File | Function |
 |---|---|---|
-| tf_core | circuits/tf_core.spice | tf_ref and tf_startup, the core that will be drawn |
+| tf_core | circuits/tf_core.spice, layout/tf_core.py | tf_ref and tf_startup, drawn with common-centroid mirror and pair, dummies and ties |
 | tf_ref | circuits/tf_ref.spice | beta multiplier, cascoded PMOS mirrors, charge source, discharge sink, comparator bias, power-down clamps |
 | tf_startup | circuits/tf_startup.spice | restartable static start-up (half latch sensing c) |
 | tf_div | circuits/tf_div.spice | rppd ladder, vh = 0.30 V and vl = 0.15 V from vref, ground switch |
@@ -35,35 +37,49 @@ The blocks are hand-written SPICE on sg13_lv devices, one block a file.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/tempfreq.toml` on commit
-2beb443, simulated on the schematic (no layout is drawn yet). Each is the
-worst value over the corners and temperatures of its row.
+The figures below come from `make test` on commit 9201848: `signoff run
+signoff/tf_core.toml` (the drawn core) and `signoff run
+signoff/tempfreq.toml` (the macro). In every row of the macro tf_core is the
+netlist extracted from its layout, and tf_div, tf_cap and tf_comp are
+schematics with estimated wire loads. The sign-off's own tables call such a
+mix "schematic", because not every cell is extracted. Each figure is the
+worst value over the corners and temperatures of its row; the corners are tt
+at 1.20 V, ss at 1.08 V with wcs passives and ff at 1.32 V with bcs passives.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| freq_fast_typ | 1.8 to 2.2 MHz | 1.938 MHz | typical, 27 C | met |
-| freq_slow_typ | 0.45 to 0.55 MHz | 0.5218 MHz | typical, 27 C | met |
-| freq_range | 0.2 to 12 MHz | 0.513 to 3.70 MHz | fast, 125 C | met |
-| ratio | 3.6 to 4.4 | 3.662 to 3.751 | fast, 125 C | met |
-| supply_shift | at most 2 % | 0.81 % | slow, 27 C | met |
-| start_enable | at most 20 us | 1.69 us | slow, 125 C | met |
-| start_restart | at most 20 us | 1.69 us | slow, 125 C | met |
-| start_ramp | at most 20 us | 9.45 us | slow, 125 C | met |
+| freq_fast_typ | 1.8 to 2.2 MHz | 1.937 MHz | typical, 27 C | met |
+| freq_slow_typ | 0.45 to 0.55 MHz | 0.524 MHz | typical, 27 C | met |
+| freq_range | 0.2 to 12 MHz | 0.276 to 3.87 MHz | fast, 125 C | met |
+| ratio | 3.6 to 4.4 | 3.654 to 3.742 | fast, -40 C | met |
+| supply_shift | at most 2 % | 1.10 % | slow, 27 C | met |
+| supply_shift_extremes (own row) | at most 2 % | 11.2 % (1.82 % elsewhere) | slow, -40 C | missed, pending |
+| start_enable | at most 20 us | 2.58 us | fast, 125 C | met |
+| start_restart | at most 20 us | 2.58 us | fast, 125 C | met |
+| start_ramp | at most 20 us | 9.15 us | fast, 125 C | met |
 | start_mismatch | 1 in 100 samples | 1 in all 200 | slow, -40 and 125 C | met |
-| ref_loop_gain | at most 0.8 | 0.553 | fast, 125 C | met |
-| idd_on | at most 40 uA | 33.6 uA | typical, 27 C | met |
-| idd_pd | at most 250 nA | 198 nA | fast, 125 C | met |
-| trim_error | at most 3 C | 9.67 C (1.43 C at typical) | fast | missed, pending |
-| trim_error_stretch | at most 1.5 C | 9.67 C | fast | stretch, missed |
-| freq_sigma | at most 1.5 % | 6.5 % | typical, 30 samples | stretch, missed |
+| ref_loop_gain | at most 0.8 | 0.652 | fast, 125 C | met |
+| idd_on | at most 40 uA | 29.1 uA | typical, 27 C | met |
+| idd_pd | at most 250 nA | 123 nA | fast, 125 C | met |
+| trim_error | at most 3 C | 9.01 C (2.00 C fast, 0.46 C typical) | slow | missed, pending |
+| trim_error_stretch | at most 1.5 C | 9.01 C | slow | stretch, missed |
+| freq_sigma | at most 1.5 % | 8.95 % | typical, 30 samples | stretch, missed |
 | model_error, code_error, counter and flow rows | | not built | | pending |
 
-The planted fault (a start-up that pulls only the mirror gate) failed
-start_restart as it must. The curves below are from the trim bench of the same
-run, written by `scripts/plot-datasheet`.
+The drawn core (signoff/tf_core.toml) passes DRC and LVS, its extracted loop
+gain is 0.652 at fast, 125 C, and its area is 11,959 um2; that configuration
+signs off with SIGNOFF PASS. `make kitrules` measures two of the kit's rules
+on it: the largest distance from N+ outside a well to a substrate tie is
+10.4 um (LU.b, at most 20 um), and no wide line on Metal1 to Metal5 or
+TopMetal2 has a neighbour closer than its rule. Both planted faults fail as
+they must: a start-up that pulls only the mirror gate fails start_restart,
+and a finger of the common-centroid mirror swapped between two devices fails
+lvs. The curves below are from the trim bench of the same run, written by
+`scripts/plot-datasheet`; the layout plot is written by `scripts/plot-layout`.
 
 ![Output frequency](doc/img/frequency.png)
 ![Error after trim](doc/img/trim_error.png)
+![Drawn core](doc/img/tf_core_layout.png)
 
 ## 3 Use
 
@@ -76,14 +92,23 @@ The main job, the frequency bench at the typical corner:
 
     make sim
 
-The tests (unit tests of the measurement code, then the whole sign-off):
+The tests (unit tests of the measurement code, the layout of the core, the
+kit-rule script, then the whole sign-off of signoff/tf_core.toml and
+signoff/tempfreq.toml):
 
     make test
 
-Design benches run outside the sign-off with `make refdc`, `make refbreak`,
-`make refloop`, `make comp`, `make div`, `make cap` and `make calibration`.
+`make layout` writes build/gds/tf_core.gds and `make extract` its extracted
+netlist, build/extracted/tf_core.spice. Design benches run outside the
+sign-off with `make refdc`, `make refbreak`, `make refleak`, `make refloop`,
+`make comp`, `make div`, `make cap` and `make calibration`; the recorded
+sweeps `make crossings`, `make trim-supplies` and `make trim-mismatch` run the
+extracted core, and their results are in the datasheet, section 6 (Design
+runs).
 
-Python 3.11 with numpy, scipy and pytest runs the measurement code, ngspice 45
-runs the benches, and the models are the ones in `$PDK_ROOT/ihp-sg13g2`.
-`scripts/plot-datasheet` also needs matplotlib. CI runs the unit tests and
-the whole sign-off in about 17 minutes on 8 cores.
+Python 3.11 with numpy, scipy and pytest runs the measurement code, the
+klayout Python module draws the core and measures its rules, Magic and Netgen
+(called by the sign-off) extract and compare it, ngspice 45 runs the benches,
+and the models are the ones in `$PDK_ROOT/ihp-sg13g2`. `scripts/plot-datasheet`
+also needs matplotlib. CI runs the unit tests, draws the core and signs off
+both configurations in about 20 minutes on 8 cores.
