@@ -110,5 +110,6 @@ Python 3.11 with numpy, scipy and pytest runs the measurement code, the
 klayout Python module draws the core and measures its rules, Magic and Netgen
 (called by the sign-off) extract and compare it, ngspice 45 runs the benches,
 and the models are the ones in `$PDK_ROOT/ihp-sg13g2`. `scripts/plot-datasheet`
-also needs matplotlib. CI runs the unit tests, draws the core and signs off
-both configurations in about 20 minutes on 8 cores.
+also needs matplotlib. CI installs what it needs, runs the unit tests, draws
+the core and signs off both configurations in about 23 minutes on 8 cores (a
+clean clone of commit c9c894f).
