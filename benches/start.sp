@@ -4,11 +4,12 @@ vbench  vbench  0       {vdd}
 .csparam vhalf = {vdd/2}
 
 * Enable at 1 us, power-down after a window w, restart 4 us later, and the
-* run ends a window w after the restart. The .control section sets the times.
+* run ends a window w after the restart. The netlist holds the enable alone;
+* the .control section adds the power-down and the restart once w is known.
 vsupa   vdda    0       {vdd}
 vrefa   vrefas  0       {vref}
 rrefa   vrefas  vrefa   100
-vena    enain   0       pwl(0 {vdd} 1u {vdd} 1.001u 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0)
+vena    enain   0       pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xena    ena     enain   vbench 0  sg13g2_inv_1
 xrga    rga     vbench  vbench 0  sg13g2_inv_1
 xa      vdda 0 vrefa ena rga outa  tempfreq
@@ -24,21 +25,19 @@ xrgb    rgb     vddb    vddb   0  sg13g2_inv_1
 xb      vddb 0 vrefb enb rgb outb  tempfreq
 xldb    outbb   outb    vddb   0  sg13g2_inv_1
 
-.save v(outa) v(outb) v(ena) v(tempnode)
-
-* Die temperature, read once to size the windows
-btemp   tempnode 0      v=temper
-rtemp   tempnode 0      1k
+.save v(outa) v(outb) v(ena)
+.include benches/include/first_run.sp
+.csparam vsup = {vdd}
 
 * A full period runs from one rising edge of out to the next, so the first
 * one after an event ends at the second rising edge after it.
-* The window after each event is about six periods and 4 us, estimated from
-* the die temperature, because the period grows about eightfold from -40 to
-* 125 C. It is at most 21 us, just past the 20 us limit; a first period that
-* has not ended within it gives no value, which fails the row.
+* The window after each event is the first-run length, about six periods and
+* 4 us estimated from the die temperature. It is at most 21 us, just past the
+* 20 us limit; a first period that has not ended within it gives no value,
+* which fails the row.
 .control
 op
-let w = 4u + 6*0.55u*exp(0.016*(v(tempnode) - 27))*1.5
+let w = v(tfirst)
 if w > 21u
   let w = 21u
 end
@@ -47,8 +46,7 @@ let tpd1 = tpd + 1n
 let tre  = tpd + 4u
 let tre1 = tre + 1n
 let tstop = tre + w
-let vs = $&vhalf*2
-alter @vena[pwl] = [ 0 $&vs 1u $&vs 1.001u 0 $&tpd 0 $&tpd1 $&vs $&tre $&vs $&tre1 0 ]
+alter @vena[pwl] = [ 0 $&vsup 1u $&vsup 1.001u 0 $&tpd 0 $&tpd1 $&vsup $&tre $&vsup $&tre1 0 ]
 * The transient starts a new plot, so the restart time goes on as a variable.
 set tre = $&tre
 tran 10n $&tstop

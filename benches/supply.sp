@@ -30,18 +30,14 @@ xldlo   outlob  outlo   vddlo  0  sg13g2_inv_1
 xldmid  outmidb outmid  vddmid 0  sg13g2_inv_1
 xldhi   outhib  outhi   vddhi  0  sg13g2_inv_1
 
-.save v(outlo) v(outmid) v(outhi) v(tempnode)
-
-* Die temperature, read once to size the first run
-btemp   tempnode 0      v=temper
-rtemp   tempnode 0      1k
+.save v(outlo) v(outmid) v(outhi)
+.include benches/include/first_run.sp
 
 .control
-* A short first run sizes the measured run to 12 periods of the slowest supply.
-* Its own length follows the die temperature, because the period grows about
-* eightfold from -40 to 125 C.
+* A short first run, its length set by the die temperature, sizes the measured
+* run to 12 periods of an instance up to 20 % slower than the one at 1.08 V.
 op
-let tsize = 4u + 6*0.55u*exp(0.016*(v(tempnode) - 27))*1.5
+let tsize = v(tfirst)
 tran 10n $&tsize
 meas tran tp3 when v(outlo)=0.54 rise=3
 meas tran tp5 when v(outlo)=0.54 rise=5

@@ -15,7 +15,7 @@ xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u          $ logic, W 
 * ----------------------------------------------------------------------------
 * PMOS mirror and cascodes
 * ----------------------------------------------------------------------------
-* At ss, 1.08 V, -40 C node c sits near 1.02 V, so the M2-side pair leaves
+* At ss, 1.08 V, -40 C node c sits near 1.01 V, so the M2-side pair leaves
 * saturation there. Without its cascode the shift across the supply at 27 C
 * exceeds 2 % at ss, so the cascode stays.
 xmp1    s1    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ W/L 12, VSG stays above 0.15 V at ff/125 C
@@ -24,7 +24,7 @@ xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy 
 xmc2    c     b     s2    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 cascode, sets the supply rejection at 27 C
 
 * Cascode bias
-* The quarter-W/L device is fed by a 3x copy of MR, which carries about 4.6
+* The quarter-W/L device is fed by a 3x copy of MR, which carries about 4.3
 * times the branch current at tt, 27 C because of DIBL in the copy. The extra
 * current buys saturation margin for the mirror without changing its W/L.
 xmpb    b     b     vdd   vdd  sg13_lv_pmos w=6u    l=2u  ng=1       $ quarter of the mirror W/L
@@ -40,8 +40,8 @@ xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot swit
 * sets the current. The wide upper part sits in weak inversion and holds the
 * lower drain near 0.5 V, because a follows vdd and a plain M1 (VA near 20 V
 * at any length) moved the current by 2.1 % across 1.08 to 1.32 V.
-xm1     a     c     m1s   vss  sg13_lv_nmos w=12u   l=10u            $ 31x the lower part, VGS near 0.25 V
-xm1b    m1s   c     f1    vss  sg13_lv_nmos w=0.385u l=10u           $ long, lowest VT, sets about 2 uA at tt/27 C
+xm1     a     c     m1s   vss  sg13_lv_nmos w=12u   l=10u            $ 31x the lower part, VGS near 0.3 V at tt/27 C
+xm1b    m1s   c     f1    vss  sg13_lv_nmos w=0.385u l=10u           $ long, lowest VT, sets 2.2 uA at tt/27 C
 xf1     f1    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, blocks M1 leakage in power-down
 xm2     c     c     d     vss  sg13_lv_nmos w=13.32u l=10u ng=2      $ 35x M1b, keeps 0.27 uA at ff/125 C, loop gain under 0.75
 xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold sets the loop voltage
@@ -49,22 +49,24 @@ xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold
 * ----------------------------------------------------------------------------
 * Charge source
 * ----------------------------------------------------------------------------
-* The copy is steered between vc and a diode that holds its drain near vl, so
-* it never leaves saturation and its drain moves little when it reconnects.
+* The copy is steered between vc and a diode that holds its drain near 0.2 V,
+* so it never leaves saturation. While charging, o3 sits at the VSG of the
+* PMOS switch (0.57 V at tt/27 C), so it still moves about 0.37 V when it
+* reconnects; a park level matched to that VSG overshot at ss/-40 C.
 * Both switches of a pair take the same gate signal, with opposite device
 * types, so the pair can never be open or shorted by a skew between chg and chgb.
 xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy of the branch current
 xmc3    o3    b     s3    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ cascode for output resistance
 xsp     vc    chgb  o3    vdd  sg13_lv_pmos w=1u    l=0.13u          $ steering, small charge injection
 xspd    o3    chgb  park  vss  sg13_lv_nmos w=0.5u  l=0.13u          $ dump while discharging
-xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ as the sink diode, parks o3 near vl
+xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ as the sink diode, parks o3 near 0.2 V
 
 * ----------------------------------------------------------------------------
 * Discharge sink
 * ----------------------------------------------------------------------------
 xmp4    s4    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy feeding the sink diode
 xmc4    e     b     s4    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ cascode
-xne     e     e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ long for low DIBL, VGS above 4 UT at ff/125 C
+xne     e     e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ long for low DIBL, VGS near 4 UT (0.13 V) at ff/125 C
 xns     o4    e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ 1:1 with the sink diode
 xsn     vc    chgb  o4    vss  sg13_lv_nmos w=1u    l=0.13u          $ steering
 xsnd    o4    chgb  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u          $ dump from vdd while charging

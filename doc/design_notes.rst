@@ -140,6 +140,26 @@ holds it near 0.2 V. Together with the comparator change the ratio rose to
 3.66 to 3.75. The sink still dumps from vdd, and its jump onto vc at 0.30 V is
 left as it is.
 
+2.6 Parking level of the source dump
+------------------------------------
+
+A fast-speed waveform at tt, 1.20 V, 27 C (extracted core, a review deck run
+with ``scripts/spice-run`` on commit a5208b3) shows the source node o3 at
+0.20 V while parked and at 0.57 V while charging. The PMOS steering switch
+needs its own VSG at the charge current, whatever vc is, so o3 moves 0.37 V at
+each reconnection, not the few tens of millivolts that section 2.5 aimed at.
+The same waveform shows vc from 0.147 to 0.313 V, out rail to rail at 46 %
+duty, and the kicks of each decision on the divider taps (47 mV on vh, 65 mV
+on vl) settled within 9 ns.
+
+A PMOS diode of the switch's own size as the park device, so that o3 parks at
+the switch's VSG, was tried on the schematic with the freq bench
+(``scripts/spice-run`` at three corners). The speed ratio rose by 0.4 % at tt,
+27 C and by 0.3 % at ff, 125 C, but at ss, 1.08 V, -40 C the fast speed rose
+by 11.5 % and the ratio reached 4.05, above the capacitor ratio of 3.99, so at
+that corner the reconnection adds charge to vc instead of taking it. The
+change was not taken, and the NMOS park diode stays.
+
 3 Divider and capacitor
 =======================
 
@@ -295,7 +315,8 @@ plan went to a fresh reviewer before the sizing was settled, and its findings
   reference runs.
 - The sink diode, the sink and the comparator bias copy are 2/4 um devices.
   The long channel cuts drain-induced barrier lowering, and the small W/L
-  keeps the diode's VGS above 4 UT at ff, 125 C.
+  keeps the diode's VGS near 4 UT at ff, 125 C (0.133 V against 0.137 V,
+  schematic operating point at 1.32 V).
 - The classic arrangement, with M1 diode-connected and MR degenerating M2, was
   rejected. With a diode-connected MOS as the resistor its operating point has
   a return ratio above one, so it has no stable running state.

@@ -13,17 +13,14 @@ xsensor vdd 0 vref en rg out  tempfreq
 xld     outb    out     vbench 0  sg13g2_inv_1
 .csparam vhalf = {vdd/2}
 
-.save v(out) v(tempnode)
+.save v(out)
+.include benches/include/first_run.sp
 
 * A short first run, its length set by the die temperature, sizes the measured
 * run to 20 periods after start-up.
-* Die temperature, read once to size the first run
-btemp   tempnode 0      v=temper
-rtemp   tempnode 0      1k
-
 .control
 op
-let tsize = 4u + 6*0.55u*exp(0.016*(v(tempnode) - 27))*1.5
+let tsize = v(tfirst)
 tran 10n $&tsize
 meas tran tp3 when v(out)=$&vhalf rise=3
 meas tran tp5 when v(out)=$&vhalf rise=5

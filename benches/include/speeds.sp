@@ -15,20 +15,16 @@ xrg     rg      rgin    vbench 0  sg13g2_inv_1
 xsensor vdd 0 vref en rg out  tempfreq
 xld     outb    out     vbench 0  sg13g2_inv_1
 
-.save v(out) v(tempnode)
+.save v(out)
+.include benches/include/first_run.sp
 
 * Frequency over 8 whole periods after three settling periods
 * Both speeds come from the one instance, so they share its mismatch draw.
-* A short first run sizes the later runs, so no run is longer than its count
-* of periods needs. Its own length follows the die temperature, because the
-* period grows about eightfold from -40 to 125 C.
-* Die temperature, read once to size the first run
-btemp   tempnode 0      v=temper
-rtemp   tempnode 0      1k
-
+* A short first run, its length set by the die temperature, sizes the later
+* runs, so no run is longer than its count of periods needs.
 .control
 op
-let tsize = 4u + 6*0.55u*exp(0.016*(v(tempnode) - 27))*1.5
+let tsize = v(tfirst)
 tran 10n $&tsize
 meas tran tp3 when v(out)=$&vhalf rise=3
 meas tran tp5 when v(out)=$&vhalf rise=5
