@@ -25,7 +25,7 @@ xrgb    rgb     vddb    vddb   0  sg13g2_inv_1
 xb      vddb 0 vrefb enb rgb outb  tempfreq
 xldb    outbb   outb    vddb   0  sg13g2_inv_1
 
-.save v(outa) v(outb) v(ena)
+.save v(outa) v(outb) v(ena) v(vddb)
 .include benches/include/first_run.sp
 .csparam vsup = {vdd}
 
@@ -50,6 +50,7 @@ alter @vena[pwl] = [ 0 $&vsup 1u $&vsup 1.001u 0 $&tpd 0 $&tpd1 $&vsup $&tre $&v
 * The transient starts a new plot, so the restart time goes on as a variable.
 set tre = $&tre
 tran 10n $&tstop
+wrdata start.txt v(ena) v(outa) v(vddb) v(outb)
 meas tran ten  when v(ena)=$&vhalf rise=1
 meas tran tren when v(ena)=$&vhalf rise=2
 meas tran ta2  when v(outa)=$&vhalf rise=2 td=1u

@@ -22,7 +22,7 @@ def pdk_root():
     return root
 
 
-def spiceinit(repo_root=REPO_ROOT):
+def spiceinit(repo_root=REPO_ROOT, osdi_files=()):
     pdk = pdk_root()
     osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
     cells = f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice"
@@ -34,6 +34,7 @@ def spiceinit(repo_root=REPO_ROOT):
         f"osdi {osdi}/psp103_nqs.osdi",
         f"osdi {osdi}/r3_cmc.osdi",
         f"osdi {osdi}/mosvar.osdi",
+        *[f"osdi {Path(path).resolve()}" for path in osdi_files],
         f"setcs sourcepath = ( $sourcepath '{repo_root}' {cells} )",
     ]) + "\n"
 
@@ -53,11 +54,11 @@ def error_line(text):
     return text[start:].splitlines()[0].strip()
 
 
-def run_deck(deck, folder, output="out.txt", timeout=3600):
+def run_deck(deck, folder, output="out.txt", timeout=3600, osdi_files=()):
     """Run ngspice -b on the deck text in folder and return the output path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(osdi_files=osdi_files))
     (folder / "run.sp").write_text(deck)
     result = folder / output
     result.unlink(missing_ok=True)
@@ -67,7 +68,8 @@ def run_deck(deck, folder, output="out.txt", timeout=3600):
     with log.open("w") as handle:
         try:
             process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                     stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+                                     stdout=handle, stderr=subprocess.STDOUT, timeout=timeout,
+                                     env={**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())})
         except FileNotFoundError:
             raise SpiceError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
