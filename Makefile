@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RUN      := scripts/spice-run
 
 .PHONY: all sim test unit layout extract kitrules signoff refdc refbreak refleak refloop comp div cap calibration \
-        crossings trim-supplies trim-mismatch clean
+        crossings trim-supplies trim-mismatch model reset counter pdleak clean
 
 all: test
 
@@ -47,6 +47,9 @@ refbreak:
 refleak:
 	$(PYTHON) benches/design/refleak.py
 
+pdleak:
+	$(PYTHON) benches/design/pdleak.py
+
 refloop:
 	for corner in "tt 1.2 27" "ss 1.08 -40" "ff 1.32 125"; do $(RUN) benches/refloop.sp $$corner || exit 1; done
 
@@ -60,6 +63,16 @@ div:
 cap:
 	$(RUN) benches/design/cap.sp tt 1.2 27
 	$(RUN) benches/design/cap_leak.sp ff 1.32 125
+
+# Model against the transistors at the typical corner, and the counter benches
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner typical
+
+reset:
+	$(PYTHON) benches/reset.py build/counter/reset
+
+counter:
+	$(PYTHON) benches/counter.py build/counter/bench
 
 clean:
 	rm -rf build
