@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RUN      := scripts/spice-run
 
 .PHONY: all sim test unit layout extract kitrules signoff refdc refbreak refleak refloop comp div cap calibration \
-        crossings trim-supplies trim-mismatch model reset counter pdleak clean
+        crossings trim-supplies trim-mismatch model reset counter flow pdleak clean
 
 all: test
 
@@ -73,6 +73,10 @@ reset:
 
 counter:
 	$(PYTHON) benches/counter.py build/counter/bench
+
+# Counter through the kit's OpenROAD flow, slack at the slow and fast corners
+flow:
+	flow/run
 
 clean:
 	rm -rf build

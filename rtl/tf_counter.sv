@@ -49,10 +49,10 @@ module tf_counter (
 
     always_comb begin
         case (win)
-            2'd0:    last = 19'(1 << 10) - 19'd1;
-            2'd1:    last = 19'(1 << 13) - 19'd1;
-            2'd2:    last = 19'(1 << 16) - 19'd1;
-            default: last = 19'(1 << 19) - 19'd1;
+            2'd0:    last = 19'd1023;
+            2'd1:    last = 19'd8191;
+            2'd2:    last = 19'd65535;
+            default: last = 19'd524287;
         endcase
     end
 
