@@ -18,7 +18,7 @@ from tempfreq.measure import frequency, read_wrdata, rising_edges      # noqa: E
 from tempfreq.model import (block_terms, label, model_card, read_figures,  # noqa: E402
                             wire_capacitance, worst_error)
 from tempfreq.model import frequency as equation_frequency              # noqa: E402
-from tempfreq.sensor import deck_text, sensor_frequency                 # noqa: E402
+from tempfreq.sensor import deck_text                                   # noqa: E402
 from tempfreq.spice import replace_temp, run_deck                       # noqa: E402
 from tempfreq.trim import TEMPERATURES                                  # noqa: E402
 
@@ -90,6 +90,12 @@ def compile_model(work):
     return target
 
 
+def transistor_frequency(header, netlist, temp, folder):
+    body = (BLOCKS / "sensor_transistors.sp").read_text()
+    run_deck(deck_text(temp, header, netlist, TOP, body), folder, output="run.log")
+    return read_figures((folder / "run.log").read_text(), ("frequency_hz",))["frequency_hz"]
+
+
 def model_frequency(header, card, osdi, temp, expected, vdd, folder):
     """Fast-speed frequency of the model's own waveform, 20 periods after enable."""
     step = 1 / (expected * 200)
@@ -121,8 +127,8 @@ def run(args):
 
         # Transistors first, they take longest
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            sensors = {temp: pool.submit(sensor_frequency, deck_text(temp, header, netlist),
-                                         work / f"t_{label(temp)}" / "sensor", vdd)
+            sensors = {temp: pool.submit(transistor_frequency, header, netlist, temp,
+                                         work / f"t_{label(temp)}" / "sensor")
                        for temp in TEMPERATURES}
             terms = {temp: pool.submit(blocks.terms, temp, wire) for temp in TEMPERATURES}
             try:

@@ -68,8 +68,9 @@ The findings are listed in the table below.
        model's period is 14 % long at -40 C.
      - blocks
      - Every model term comes from block runs at the seven temperatures.
-     - model_error row. The model is not built yet and stands in the
-       pending list.
+     - Model bench: tf_core, tf_cap, tf_div and tf_comp runs at the seven
+       temperatures, each term printed at -40 C and 125 C, model against
+       the transistors; model_error row at three corners.
    * - R6
      - The quarter-W/L cascode bias leaves the mirror at its saturation
        edge at ss, -40 C and in triode at tt, 125 C.
@@ -110,8 +111,9 @@ The findings are listed in the table below.
      - blocks
      - The counter gets an en input, synchronised to its clock, and treats
        en low as run low, so the first window after waking is not flagged.
-     - The counter is not built yet. The case stands in the pending list
-       and goes into the counter bench with it.
+     - Counter bench, case fast_sleep: a sleep and a wake within one
+       window, then across two. No window that holds a sleep or a wake may
+       be flagged; row counter_bench.
 
 2 Cases found in the transistor runs
 ====================================

@@ -42,7 +42,7 @@ xlds    outsb   outs    vbench 0  sg13g2_inv_1
 
 .save v(xfast.vc) v(xslow.vc) v(xfast.vh) v(xfast.vl) v(xslow.vh) v(xslow.vl) v(chgf) v(chgs)
 .control
-tran 1n $&tstop
+tran 5n $&tstop
 meas tran fast_vh_at when v(xfast.vc)=v(xfast.vh) rise=1 from=$&fast_rise
 meas tran fast_up    when v(chgf)=$&vhalf fall=1 from=$&fast_rise
 meas tran fast_vl_at when v(xfast.vc)=v(xfast.vl) fall=1 from=$&fast_fall

@@ -27,7 +27,7 @@ xdut    vdd 0 en chg chgb vc ibias  tf_core
 * microsecond beyond the current it settles to, in the direction that delays
 * the reversal.
 .control
-tran 2n 21u
+tran 10n 21u
 meas tran ic_low  avg i(vvc)    from=8u  to=9u
 meas tran ic_high avg i(vvc)    from=11u to=12u
 meas tran id_high avg i(vvc)    from=14u to=15u
