@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RUN      := scripts/spice-run
 
 .PHONY: all sim test unit layout extract kitrules signoff refdc refbreak refleak refloop comp div cap calibration \
-        crossings trim-supplies trim-mismatch model reset counter flow pdleak clean
+        crossings trim-supplies trim-mismatch model chip reset counter flow pdleak clean
 
 all: test
 
@@ -64,9 +64,12 @@ cap:
 	$(RUN) benches/design/cap.sp tt 1.2 27
 	$(RUN) benches/design/cap_leak.sp ff 1.32 125
 
-# Model against the transistors at the typical corner, and the counter benches
+# Model against the transistors, the counter on the transistors, the counter benches
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner typical
+
+chip: layout
+	$(SIGNOFF) sim $(CONFIG) chip --corner typical
 
 reset:
 	$(PYTHON) benches/reset.py build/counter/reset

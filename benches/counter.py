@@ -4,9 +4,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import logging
-import os
 import queue
-import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +14,7 @@ from pathlib import Path
 REPO_ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO_ROOT))
 
+from tempfreq.bench import child_cpu_seconds, run_folder                                # noqa: E402
 from tempfreq.cosim import (CLOCK_PERIOD, CODE_BITS, CODE_MAX, COSIM_TOP, COUNTER_RTL,  # noqa: E402
                             GRID_TOLERANCE, CosimError, bus_value, clock_edge, clock_index,
                             compile_verilog, compile_veriloga, flagged_windows, match_valids,
@@ -184,14 +183,7 @@ def run_case(case, work, image, osdi, core):
 # Main
 # ----------------------------------------------------------------------------
 def run(args):
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
-        return 1
-    work = Path(folder).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    logging.basicConfig(filename=work / "counter.log", filemode="w", level=logging.INFO,
-                        format="%(asctime)s %(levelname)s %(message)s")
+    work = run_folder("counter", args.folder)
 
     selected = [case for case in cases() if not args.case or case.name in args.case]
     try:
@@ -227,11 +219,10 @@ def run(args):
         print("counter bench failed, see", work / "counter.log", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {sum(len(failures) for failures in results)}")
     for case, failures in zip(selected, results):
         print(f"failures_{case.name} = {len(failures)}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
     return 0
 
 

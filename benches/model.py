@@ -14,6 +14,7 @@ from pathlib import Path
 REPO_ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO_ROOT))
 
+from tempfreq.bench import corner, run_folder                           # noqa: E402
 from tempfreq.measure import frequency, read_wrdata, rising_edges      # noqa: E402
 from tempfreq.model import (block_terms, label, model_card, read_figures,  # noqa: E402
                             wire_capacitance, worst_error)
@@ -34,13 +35,6 @@ COMP_FIGURES = ("fast_up_s", "fast_down_s", "slow_up_s", "slow_down_s")
 MODEL_PERIODS = 20
 
 log = logging.getLogger("model")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RuntimeError(f"{name} is not set")
-    return value
 
 
 # ----------------------------------------------------------------------------
@@ -111,14 +105,9 @@ def model_frequency(header, card, osdi, temp, expected, vdd, folder):
 
 
 def run(args):
-    work = Path(environment("SIGNOFF_DIR")).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    logging.basicConfig(filename=work / "model.log", filemode="w", level=logging.INFO,
-                        format="%(asctime)s %(levelname)s %(message)s")
+    work = run_folder("model")
     try:
-        header = Path(environment("SIGNOFF_HEADER")).read_text()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve(strict=True)
-        vdd = float(environment("SIGNOFF_VDD"))
+        header, netlist, vdd = corner()
         log.info("process %s  vdd %g  corner temp %s (not used, the bench sweeps its own)",
                  os.environ.get("SIGNOFF_PROCESS"), vdd, os.environ.get("SIGNOFF_TEMP"))
         osdi = compile_model(work)

@@ -3,13 +3,13 @@
 # reset.py    counter outputs after reset from unknown inputs
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
 REPO_ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO_ROOT))
 
+from tempfreq.bench import BenchError, run_folder                                     # noqa: E402
 from tempfreq.cosim import COUNTER_RTL, CosimError, compile_verilog, read_figure, run_tool  # noqa: E402
 
 TESTBENCH  = REPO_ROOT / "benches/counter_reset_tb.sv"
@@ -17,14 +17,8 @@ MIN_VALIDS = 2
 
 
 def run(args):
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
-        return 1
-    work = Path(folder).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-
     try:
+        work = run_folder("reset", args.folder)
         image = compile_verilog([COUNTER_RTL, Path(args.testbench).resolve(strict=True)],
                                 work / "reset.vvp", top="counter_reset_tb")
         output = run_tool(["vvp", "-n", image], cwd=work, log=work / "reset.log")
@@ -32,7 +26,7 @@ def run(args):
         valids = read_figure(output, "valid_pulses")
         if valids < MIN_VALIDS:
             raise CosimError(f"{valids:g} valid pulses after release, need {MIN_VALIDS}")
-    except (CosimError, OSError) as error:
+    except (BenchError, CosimError, OSError) as error:
         print(f"reset bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -13,6 +13,7 @@ from pathlib import Path
 REPO_ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO_ROOT))
 
+from tempfreq.bench import corner, run_folder                     # noqa: E402
 from tempfreq.measure import window_codes                       # noqa: E402
 from tempfreq.sensor import deck_text, sensor_frequency          # noqa: E402
 from tempfreq.trim import TEMPERATURES, trim_error                # noqa: E402
@@ -25,13 +26,6 @@ def label(temp):
     return f"m{-temp}" if temp < 0 else f"{temp}"
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RuntimeError(f"{name} is not set")
-    return value
-
-
 def measure(temp, deck, folder, vdd):
     f = sensor_frequency(deck, folder, vdd)
     log.info("%4d C  %.6f MHz  %s", temp, f / 1e6, folder)
@@ -39,15 +33,9 @@ def measure(temp, deck, folder, vdd):
 
 
 def run(args):
-    work = Path(environment("SIGNOFF_DIR")).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    logging.basicConfig(filename=work / "trim.log", filemode="w", level=logging.INFO,
-                        format="%(asctime)s %(levelname)s %(message)s")
-
+    work = run_folder("trim")
     try:
-        header = Path(environment("SIGNOFF_HEADER")).read_text()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve(strict=True)
-        vdd = float(environment("SIGNOFF_VDD"))
+        header, netlist, vdd = corner()
         log.info("process %s  vdd %g  seed %s  corner temp %s (not used, the bench sweeps its own)",
                  os.environ.get("SIGNOFF_PROCESS"), vdd, os.environ.get("SIGNOFF_SEED"),
                  os.environ.get("SIGNOFF_TEMP"))

@@ -396,3 +396,62 @@ plain PMOS dump stays and the drawn core keeps the sink, its steering switch
 and its dump at the left end of their rows, next to the spine. That brought
 the wiring on the sink node from 39 to 24 fF and on the source node from 48 to
 30 fF.
+
+7 Model and counter
+===================
+
+7.1 The core's switching charge
+-------------------------------
+
+The first model took the period as the slope times plus the comparator
+delays, each counted with the overshoot it leaves. It ran 3.6 to 4.1 % fast
+at every temperature (``signoff sim signoff/tempfreq.toml model --corner
+typical`` on the work tree of commit 9a57d8d, extracted core). A waveform of
+the transistor sensor at tt, 27 C showed the cause. After chg falls at the top
+threshold, vc still rises another 6 mV, because the steering switches and the
+source node o3 take about 10 ns to reverse the current. The core run now
+switches chg with vc held at each threshold and integrates what the core
+delivers beyond its settled current in the first microsecond. At tt, 27 C
+this is 31 fC at the top (15 ns at the discharge current) and 12 fC at the
+bottom (6 ns). Each is added to its threshold's delay, and the error fell to
+0.38 % at typical.
+
+7.2 Capacitance read high at ff, 125 C
+--------------------------------------
+
+At the fast corner the model ran 2.6 % slow at 125 C, and the fast-speed
+capacitance jumped from 3.016 pF at 85 C to 3.120 pF at 125 C. The cap run
+started vc from 0 V, and the hot range switch, off at the fast speed, leaked
+enough to charge the floating bank during the single ramp. The oscillator
+keeps the bank near the middle of the swing, so the charge does not flow
+there. The run now holds vc at 0.225 V until it starts, and the capacitance
+at 125 C is 3.0125 pF. The model error at the fast corner fell to 0.59 %.
+
+7.3 Threshold crossings at enable
+---------------------------------
+
+The comparator delay run first measured the second crossing of vc with each
+threshold. At enable the divider taps rise from 0 V through vc, which waits at
+0.10 V, and that counted as the first falling crossing of vl. The delay at the
+bottom came out as several hundred nanoseconds. Each measurement now starts in
+its own ramp.
+
+7.4 Start-up files under the sign-off
+-------------------------------------
+
+The sign-off points ngspice at its own start-up file through
+SPICE_USERINIT_DIR. A bench that loads its own OSDI file from a start-up file
+in its run folder then failed with "Unknown model type tf_sensor" in the
+counter bench. Every run of the project's runner now points
+SPICE_USERINIT_DIR at its own folder.
+
+7.5 Run time of the model bench
+-------------------------------
+
+With the transistor sensor run for 20 periods and the block runs at 1 and
+2 ns steps, the model bench took 6.5 to 6.9 min of CPU a corner, about
+20 min over the three corners and the divider fault, against a CI budget
+already at 23 of its 30 minutes. The transistor run now measures six periods
+after four, and the block runs step at 5 and 10 ns, which gives 3.7 min a
+corner. Counting from the third rising edge read 0.33 % low at ff, 125 C,
+where the hot reference still settles, so the count starts at the fifth.

@@ -310,3 +310,27 @@ def match_valids(expected, valids, early=2, late=8):
         else:
             missing.append(close)
     return missing, unexpected
+
+
+# ----------------------------------------------------------------------------
+# Windows on a measured clock
+# ----------------------------------------------------------------------------
+def measured_clock_index(clock, at, delay=0.0):
+    """Index in clock, the measured rising edges, of the edge that an output event at time at follows by delay."""
+    clock = np.asarray(clock)
+    index = int(np.searchsorted(clock, at - delay + GRID_TOLERANCE, side="right")) - 1
+    if index < 0 or abs(at - delay - clock[index]) > GRID_TOLERANCE:
+        raise CosimError(f"output event at {at:.12g} s follows no clock edge by {delay:g} s")
+    return index
+
+
+def measured_window_edges(edges, clock, last, bits):
+    """Rising sens edges that the window closed at clock[last] counts, as window_edges on a measured clock."""
+    stop = last - SYNC_CYCLES
+    start = stop - 2**bits
+    if start < 0 or last >= len(clock):
+        raise CosimError(f"a 2^{bits} window closed at clock edge {last} runs outside the "
+                         f"{len(clock)} clock edges recorded")
+    edges = np.asarray(edges)
+    return int(np.searchsorted(edges, clock[stop], side="right")
+               - np.searchsorted(edges, clock[start], side="right"))
