@@ -63,7 +63,7 @@ class Blocks:
                  "cwire": wire}
         cap = self.run("cap_charge", temp, CAP_FIGURES, drive)
         ramps = {"charge_a": core["charge_high_a"], "discharge_a": core["discharge_low_a"],
-                 "bias_a": core["bias_a"], **cap}
+                 "bias_a": core["bias_a"], **cap, **div}
         comp = self.run("comp_delays", temp, COMP_FIGURES, ramps)
         terms = block_terms(core, cap, div, comp)
         log.info("%4d C  %s", temp, "  ".join(f"{key} {value:.4e}" for key, value in terms.items()))

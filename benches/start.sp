@@ -49,7 +49,7 @@ let tstop = tre + w
 alter @vena[pwl] = [ 0 $&vsup 1u $&vsup 1.001u 0 $&tpd 0 $&tpd1 $&vsup $&tre $&vsup $&tre1 0 ]
 * The transient starts a new plot, so the restart time goes on as a variable.
 set tre = $&tre
-tran 10n $&tstop
+tran 20n $&tstop
 wrdata start.txt v(ena) v(outa) v(vddb) v(outb)
 meas tran ten  when v(ena)=$&vhalf rise=1
 meas tran tren when v(ena)=$&vhalf rise=2

@@ -38,11 +38,11 @@ xldhi   outhib  outhi   vddhi  0  sg13g2_inv_1
 * run to 12 periods of an instance up to 20 % slower than the one at 1.08 V.
 op
 let tsize = v(tfirst)
-tran 10n $&tsize
+tran 20n $&tsize
 meas tran tp3 when v(outlo)=0.54 rise=3
 meas tran tp5 when v(outlo)=0.54 rise=5
 let tstop = tp3 + 1.3*4.5*(tp5 - tp3)
-tran 10n $&tstop
+tran 20n $&tstop
 meas tran tlo0  when v(outlo)=0.54  rise=4
 meas tran tlo1  when v(outlo)=0.54  rise=12
 meas tran tmid0 when v(outmid)=0.60 rise=4

@@ -210,6 +210,20 @@ fastest) were the longest. The changes:
 
 The whole ``make test`` of commit 9201848 then took 19 min 58 s.
 
+With the model, chip, counter and flow benches and the divider fault added,
+``make test`` of commit ee3dcee took 28 min 7 s, and the clean clone of CI
+runs about three minutes longer. The step limits of the long benches were
+then raised. Their ``tran`` step also caps the time step, so the slow-speed
+run of the speed include ran its 2 us ramps at 10 ns steps. It now runs at
+40 ns, the fast-speed runs, the supply bench and the start bench at 20 ns.
+Rerun with ``signoff sim`` on the extracted core, every figure kept its
+printed digits: the ratio at typical, 27 C (3.6969, 0.52405 MHz at slow
+speed) and at slow, -40 C (3.6707), the supply shift at slow and typical,
+-40 C (11.205 % and 1.8152 %), the slow speed at fast, 125 C (0.074159 MHz)
+and the three start times at fast, 125 C and slow, -40 C. The runs took 25
+to 46 % less time (supply 305 to 225 s, start at fast, 125 C 63 to 46 s,
+freq at fast, 125 C 110 to 59 s).
+
 4.3 A probe of an inner node of the extracted core
 --------------------------------------------------
 
@@ -455,3 +469,16 @@ already at 23 of its 30 minutes. The transistor run now measures six periods
 after four, and the block runs step at 5 and 10 ns, which gives 3.7 min a
 corner. Counting from the third rising edge read 0.33 % low at ff, 125 C,
 where the hot reference still settles, so the count starts at the fifth.
+
+7.6 A fault the model bench could not run
+-----------------------------------------
+
+The first sign-off with the divider fault (``make test`` of commit ee3dcee)
+did not catch it in the model's own row, because the bench crashed. The
+comparator run ramped vc between the fixed levels 0.10 and 0.35 V, and with
+vh moved to 0.375 V the ramp never crossed it. The ramp now runs 50 mV past
+the thresholds that the divider run measured. With the fault applied to a
+copy, the model bench gave 1.335 MHz at 27 C and still followed the
+transistors within 0.84 % (``signoff sim signoff/tempfreq.toml model
+--corner typical``).
+

@@ -25,13 +25,13 @@ xld     outb    out     vbench 0  sg13g2_inv_1
 .control
 op
 let tsize = v(tfirst)
-tran 10n $&tsize
+tran 20n $&tsize
 meas tran tp3 when v(out)=$&vhalf rise=3
 meas tran tp5 when v(out)=$&vhalf rise=5
 let tper = (tp5 - tp3)/2
 set tper = $&tper
 let tstop = tp3 + 10*tper
-tran 10n $&tstop
+tran 20n $&tstop
 meas tran tf0 when v(out)=$&vhalf rise=4
 meas tran tf1 when v(out)=$&vhalf rise=12
 let ffast = 8/(tf1 - tf0)
@@ -39,7 +39,7 @@ set ffast = $&ffast
 
 alter vrgs dc=0
 let tstop = 2u + 4.8*($tper)*14
-tran 10n $&tstop
+tran 40n $&tstop
 meas tran ts0 when v(out)=$&vhalf rise=4
 meas tran ts1 when v(out)=$&vhalf rise=12
 let fslow = 8/(ts1 - ts0)

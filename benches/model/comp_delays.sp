@@ -9,9 +9,9 @@ rref    vrefss  vref    100
 vens    enin    0       pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 xen     en      enin    vbench 0  sg13g2_inv_1
 
-* vc waits at 0.10 V, then ramps to 0.35 V and back twice at the slopes that
-* the core's currents give on each speed's capacitance
-.param vbottom=0.10 vtop=0.35 tstart=2u
+* vc waits 50 mV below vl, then ramps to 50 mV above vh and back twice at the
+* slopes that the core's currents give on each speed's capacitance
+.param vbottom={low_v - 0.05} vtop={high_v + 0.05} tstart=2u
 .subckt ramped vdd en vref out chg tup=1u tdn=1u
 vramp   vc     0      pwl(0 {vbottom} {tstart} {vbottom} {tstart+tup} {vtop}
 +                         {tstart+tup+tdn} {vbottom} {tstart+2*tup+tdn} {vtop}
