@@ -27,7 +27,7 @@ xldb    outbb   outb    vbench 0  sg13g2_inv_1
 * The enabled current is averaged over six whole output periods, which end
 * within 40 us at ff, 125 C.
 .control
-tran 10n 40u
+tran 20n 40u
 meas tran t0 when v(outa)=$&vhalf rise=4
 meas tran t1 when v(outa)=$&vhalf rise=10
 meas tran ion avg i(vsupa) from=$&t0 to=$&t1

@@ -212,17 +212,23 @@ The whole ``make test`` of commit 9201848 then took 19 min 58 s.
 
 With the model, chip, counter and flow benches and the divider fault added,
 ``make test`` of commit ee3dcee took 28 min 7 s, and the clean clone of CI
-runs about three minutes longer. The step limits of the long benches were
-then raised. Their ``tran`` step also caps the time step, so the slow-speed
-run of the speed include ran its 2 us ramps at 10 ns steps. It now runs at
-40 ns, the fast-speed runs, the supply bench and the start bench at 20 ns.
-Rerun with ``signoff sim`` on the extracted core, every figure kept its
-printed digits: the ratio at typical, 27 C (3.6969, 0.52405 MHz at slow
-speed) and at slow, -40 C (3.6707), the supply shift at slow and typical,
--40 C (11.205 % and 1.8152 %), the slow speed at fast, 125 C (0.074159 MHz)
-and the three start times at fast, 125 C and slow, -40 C. The runs took 25
-to 46 % less time (supply 305 to 225 s, start at fast, 125 C 63 to 46 s,
-freq at fast, 125 C 110 to 59 s).
+runs about three minutes longer. Two changes brought it down:
+
+- The ``tran`` step also caps the time step, so the slow-speed run of the
+  speed include ran its 2 us ramps at 10 ns steps. It now runs at 40 ns, and
+  the fast-speed, supply, start, trim, idd and model transistor runs at
+  20 ns. Rerun with ``signoff sim`` on the extracted core, every figure
+  kept its printed digits: the ratio at typical, 27 C (3.6969, 0.52405 MHz
+  at slow speed) and at slow, -40 C (3.6707), the slow speed at fast, 125 C
+  (0.074159 MHz), the three start times at fast, 125 C and slow, -40 C, the
+  trim error and its seven frequencies at fast, and both idd figures at
+  typical. This alone took ``make test`` of commit 79f9fe3 only to 27 min
+  37 s.
+- The supply bench simulated three sensors at once, so each paid for the
+  time steps of all three on a matrix three times as large. It now runs one
+  sensor at 1.08, 1.20 and 1.32 V in turn. At slow, -40 C the shift is
+  11.206 % against 11.205 %, at typical, -40 C 1.815 % against 1.8152 %, and
+  a run takes 50 to 54 s instead of 256 to 373 s.
 
 4.3 A probe of an inner node of the extracted core
 --------------------------------------------------

@@ -21,11 +21,11 @@ xld     outb    out     vbench 0  sg13g2_inv_1
 .control
 op
 let tsize = v(tfirst)
-tran 10n $&tsize
+tran 20n $&tsize
 meas tran tp3 when v(out)=$&vhalf rise=3
 meas tran tp5 when v(out)=$&vhalf rise=5
 let tstop = tp3 + 10*(tp5 - tp3)
-tran 10n $&tstop
+tran 20n $&tstop
 wrdata out.txt v(out)
 .endc
 .end

@@ -22,11 +22,11 @@ xld     outb    out     vbench 0  sg13g2_inv_1
 .control
 op
 let tsize = v(tfirst)
-tran 10n $&tsize
+tran 20n $&tsize
 meas tran tp3 when v(out)=$&vhalf rise=3
 meas tran tp5 when v(out)=$&vhalf rise=5
 let tstop = tp5 + 3.5*(tp5 - tp3)
-tran 10n $&tstop
+tran 20n $&tstop
 meas tran t5 when v(out)=$&vhalf rise=5
 meas tran t11 when v(out)=$&vhalf rise=11
 let frequency_hz = 6/(t11 - t5)
