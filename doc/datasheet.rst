@@ -14,14 +14,28 @@ self-biased beta multiplier, whose resistor is a diode-connected NMOS at
 minimum length, gives a current that falls about eight times from -40 C to
 125 C. Copies of it charge and discharge a MIM capacitor between 0.15 V and
 0.30 V, and a PMOS-input comparator switches the threshold and the current
-direction. The output frequency is
+direction. A SystemVerilog counter, clocked at 50 MHz, counts the output's
+rising edges over a selected window, and temperature is read off-chip from
+the code of a 2^16-cycle window by a two-point trim at -40 C and 125 C.
 
-    f = 1 / (C dV / Ic + C dV / Id + 2 td_up + 2 td_dn)
+.. code-block:: text
+
+    vref ──> [ tf_div ] ──vh,vl──> [ tf_comp ] ──> out ──> [ tf_counter ] ──> code, valid
+                                     ^   │ chg,chgb            ^
+                         ibias ──────┘   v                     clk, rst_n, run, en, win
+    en ───> [ tf_core = tf_ref + tf_startup ] ──vc──> [ tf_cap ] <── range
+
+The output period is
+
+    T = C dV / Ic + C dV / Id + td_up + td_dn
 
 with C = 3.3 pF (fast speed) or 13.2 pF (slow speed) plus the wiring on vc,
-dV = 0.15 V, and td the comparator delays, each counted twice because the ramp
-overshoots the threshold and returns. Temperature is read off-chip from the
-counter code of a 2^16-cycle window by a two-point trim at -40 C and 125 C.
+dV = vh - vl = 0.15 V, and Ic and Id the charge and discharge currents.
+td_up and td_dn are each threshold's share of the period. At the top
+threshold it is the comparator delay counted (1 + Ic/Id) times, because vc
+overshoots during the decision and has to come back, plus the core's
+switching charge taken back at Id; at the bottom likewise. Section 8 gives
+the terms.
 
 2 Ports
 =======
@@ -60,81 +74,318 @@ The macro ports are listed below.
      - vdd logic
      - sensor output, high while vc charges
 
-3 Characteristics
+3 Counter
+=========
+
+rtl/tf_counter.sv counts rising edges of the sensor output over a window of
+2^10, 2^13, 2^16 or 2^19 clock cycles, back to back while run and en are
+high. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 50 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released after two clock cycles
+   * - run
+     - input
+     - 1 measures back-to-back windows, 0 holds; synchronous to clk
+   * - en
+     - input
+     - the sensor's enable, synchronised by two flops and treated as run
+   * - win[1:0]
+     - input
+     - window of 2^10, 2^13, 2^16 or 2^19 cycles (20.5 us to 10.5 ms); synchronous to clk
+   * - sens
+     - input
+     - sensor output, synchronised by two flops, rising edges detected
+   * - code[17:0]
+     - output
+     - rising edges in the last flagged window, saturating at 262,143
+   * - valid
+     - output
+     - one-cycle pulse in the cycle after code is updated
+
+A window starts when run and the synchronised en are both high, and restarts
+whenever either falls or win changes. The first window after such a start is
+never flagged and leaves code as it was, because its start can fall inside a
+start-up, a sleep or a change of speed. Every later window updates code and
+pulses valid, so a window that holds a sleep or a wake is never reported. An
+edge of sens enters the count two to three clock cycles after it arrives,
+which shifts every window by the same amount. The output must stay at or below 12 MHz for
+the 50 MHz sampling; the sensor's range is 0.28 to 3.9 MHz (section 4). The
+2^19 window saturates only with sens at half the clock.
+
+The counter passes the kit's stock OpenROAD flow (``make flow``, one script
+in flow/) with the figures below, from the sign-off run of commit 1fb26e0.
+Timing is read from the routed design with its parasitics, one Liberty
+corner at a time, with a derate of 0.95 early and 1.05 late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Cells, without fillers
+     - 345 (66 flops), 2,532 fill cells besides
+   * - Cell area
+     - 6,104 um2 of cells, 40 % utilisation
+   * - Violations after detailed routing
+     - 0
+   * - Worst setup slack, ss 1.08 V 125 C and ff 1.32 V -40 C
+     - 8.75 ns (slow corner)
+   * - Worst hold slack, same corners
+     - 0.110 ns (fast corner)
+
+rst_n, en and sens are cut at their first synchroniser flop. run and win are
+constrained with 8 ns before the clock, code and valid with 8 ns after it.
+
+4 Characteristics
 =================
 
-The figures below come from the sign-off run of commit 9201848 (``make
+The figures below come from the sign-off run of commit 1fb26e0 (``make
 test``, which runs ``signoff run signoff/tempfreq.toml``). In every row the
 core is the netlist extracted from its layout; the divider, capacitor and
-comparator are schematics with estimated wire loads. Each figure is the worst
-over the row's corners and temperatures, the corners being tt at 1.20 V, ss
-at 1.08 V with wcs passives and ff at 1.32 V with bcs passives.
+comparator are schematics with estimated wire loads, and the counter is the
+RTL in Icarus. The corners are typical (tt, 1.20 V, typical passives), slow
+(ss, 1.08 V, wcs passives) and fast (ff, 1.32 V, bcs passives). A row with
+its own temperatures gives the worst over them at each corner; the others
+run the typical corner at 27 C, the slow one at -40 C and the fast one at
+125 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Condition
-     - Value
+     - Typical
+     - Slow
+     - Fast
      - Limit
    * - Output frequency, fast speed
-     - tt, 27 C
+     - 27 C
      - 1.937 MHz
+     - --
+     - --
      - 1.8 to 2.2 MHz
    * - Output frequency, slow speed
-     - tt, 27 C
+     - 27 C
      - 0.524 MHz
+     - --
+     - --
      - 0.45 to 0.55 MHz
-   * - Output frequency, fast speed
-     - three corners, -40, 27 and 125 C
-     - 0.276 to 3.87 MHz
+   * - Output frequency, fast speed (MHz)
+     - -40, 27 and 125 C
+     - 0.465 to 3.871
+     - 0.672 to 3.507
+     - 0.276 to 3.688
      - 0.2 to 12 MHz
    * - Fast-to-slow ratio
-     - three corners, seven temperatures
-     - 3.654 to 3.742
+     - seven temperatures
+     - 3.665 to 3.739
+     - 3.671 to 3.742
+     - 3.655 to 3.718
      - 3.6 to 4.4
    * - Frequency shift, 1.08 to 1.32 V
-     - three corners, 27 C
-     - 1.10 % (ss)
+     - 27 C
+     - 0.11 %
+     - 1.09 %
+     - 0.28 %
      - at most 2 %
-   * - Frequency shift, 1.08 to 1.32 V
-     - three corners, -40 and 125 C (own row)
-     - 11.2 % at ss, -40 C; at most 1.82 % elsewhere
+   * - Frequency shift, 1.08 to 1.32 V (own row)
+     - -40 and 125 C
+     - 1.82 %
+     - 11.21 %
+     - 0.27 %
      - at most 2 %, missed
-   * - First full period after enable, restart and supply ramp
-     - three corners, -40, 27 and 125 C
-     - 2.58, 2.58 and 9.15 us (ff, 125 C)
+   * - First full period after enable
+     - -40, 27 and 125 C
+     - 2.23 us
+     - 2.00 us
+     - 2.58 us
      - at most 20 us
-   * - Start and restart under mismatch
-     - ss, 1.08 V, -40 and 125 C, 100 samples each
-     - all started
-     - every sample
+   * - First full period after restart
+     - -40, 27 and 125 C
+     - 2.23 us
+     - 2.00 us
+     - 2.58 us
+     - at most 20 us
+   * - First full period after a supply ramp
+     - -40, 27 and 125 C
+     - 9.03 us
+     - 3.04 us
+     - 9.15 us
+     - at most 20 us
    * - Loop gain of the reference
-     - three corners, -40, 27 and 125 C
-     - 0.652 (ff, 125 C)
+     - -40, 27 and 125 C
+     - 0.559
+     - 0.473
+     - 0.652
      - at most 0.8
    * - Enabled supply current
-     - tt, 27 C
+     - 27 C
      - 29.1 uA
+     - --
+     - --
      - at most 40 uA
    * - Power-down supply current
-     - three corners, 125 C
-     - 123 nA (ff)
+     - 125 C
+     - 39.1 nA
+     - 16.0 nA
+     - 122.6 nA
      - at most 250 nA
    * - Error after two-point trim
-     - three corners, seven temperatures
-     - 0.46 C (tt), 9.01 C (ss), 2.00 C (ff)
-     - at most 3 C, missed at ss
-   * - Frequency sigma under mismatch
-     - tt, 27 C, 30 samples
-     - 8.95 %
-     - at most 1.5 % (stretch), missed
+     - seven temperatures
+     - 0.45 C
+     - 9.01 C
+     - 2.00 C
+     - at most 3 C, missed
+   * - Model against transistors
+     - seven temperatures
+     - 0.51 %
+     - 0.32 %
+     - 0.72 %
+     - at most 3 %
+   * - Code against counted edges
+     - 2^10 window
+     - 0
+     - 0
+     - 0
+     - at most 1 count
 
-4 Operation
-===========
+Two rows run on mismatch samples with fixed seeds. The reference started
+and restarted in every one of 200 samples at ss, 1.08 V, -40 and 125 C
+(start_mismatch, at most 1 in 100 may fail). The fast speed at tt, 27 C has a
+sigma over mean of 8.95 % over 30 samples, against the 1.5 % of the stretch
+row freq_sigma, which is missed.
 
-4.1 Start-up and power-down
----------------------------
+5 Power-down current
+====================
+
+In power-down every device with a terminal on vdd carries leakage only. The
+table below lists them at 125 C, where the leakage is largest, from ``make
+pdleak`` (schematic, a 4 us transient with en low, commit 1fb26e0). The
+supply current agrees with the idd row on the extracted core (122.6 nA at
+fast). Devices under 0.5 nA at every corner are summed in one line.
+
+The devices that carry 1 nA or more at ff, 1.32 V are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Block
+     - ff, 1.32 V (nA)
+     - tt, 1.20 V (nA)
+     - ss, 1.08 V (nA)
+   * - xcore.xstart.xra1
+     - tf_startup
+     - 45.45
+     - 12.68
+     - 2.98
+   * - xcore.xref.xsnd
+     - tf_ref
+     - 14.93
+     - 2.49
+     - under 0.5
+   * - xcomp.xtail
+     - tf_comp
+     - 7.01
+     - 2.13
+     - 0.68
+   * - xcore.xref.xpb1
+     - tf_ref
+     - 5.97
+     - 1.33
+     - under 0.5
+   * - xcomp.xpdb
+     - tf_comp
+     - 5.35
+     - 1.36
+     - under 0.5
+   * - xcore.xref.xmp4
+     - tf_ref
+     - 4.01
+     - 1.21
+     - under 0.5
+   * - xcore.xref.xmp3
+     - tf_ref
+     - 4.01
+     - 1.21
+     - under 0.5
+   * - xcore.xref.xmp2
+     - tf_ref
+     - 4.01
+     - 1.21
+     - under 0.5
+   * - xcore.xref.xpa1
+     - tf_ref
+     - 3.84
+     - 0.91
+     - under 0.5
+   * - xcomp.xghp2
+     - tf_comp
+     - 3.06
+     - under 0.5
+     - under 0.5
+   * - xcomp.xoutp2
+     - tf_comp
+     - 1.69
+     - under 0.5
+     - under 0.5
+   * - xcomp.xchgp1
+     - tf_comp
+     - 1.69
+     - under 0.5
+     - under 0.5
+   * - xcore.xstart.xkeep
+     - tf_startup
+     - 1.33
+     - under 0.5
+     - under 0.5
+   * - xcomp.xpdo2
+     - tf_comp
+     - 1.23
+     - under 0.5
+     - under 0.5
+   * - xcomp.xchgbp
+     - tf_comp
+     - 1.21
+     - under 0.5
+     - under 0.5
+   * - xcore.xref.xinvp1
+     - tf_ref
+     - 1.02
+     - under 0.5
+     - under 0.5
+   * - other channels at vdd
+     -
+     - 1.98
+     - 2.37
+     - 2.17
+   * - junctions and gates
+     -
+     - 15.35
+     - 12.34
+     - 10.15
+   * - supply current
+     -
+     - 123.14
+     - 39.25
+     - 15.98
+
+The start-up's re-arm device xra1 pulls the latch node up in power-down, so
+every enable starts from the same state. It is the largest single share. The
+rest is junction and gate leakage.
+
+6 Start-up
+==========
 
 A half latch senses the gate of the NMOS pair. While the reference is off it
 holds the actuator on, which pulls both the mirror gate and the cascode gate
@@ -148,18 +399,161 @@ arm it during a supply ramp with en high. With and without the start-up and
 the clamps, the hot current differs by at most 0.28 % (``make refleak``,
 schematic, ff at 1.08 V, 125 C).
 
-4.2 Trim
---------
+The curves below are the start bench's waveforms at the slowest corner (ff,
+1.32 V, 125 C, extracted core, sign-off run of commit 1fb26e0). The upper
+panel shows an enable, a power-down and a restart, the lower one a 5 us
+supply ramp with en high. The first full period ends 2.58 us after enable, 2.58 us after the restart and 9.15 us after the start of the ramp after the
+event.
 
-Temperature is T = a + b x + c x^2 with x = ln(code) of the 2^16-cycle window.
-The two trim points, -40 C and 125 C, fix a and b. The curvature c is a
-constant, c0 = -13.51 in calibration/curvature.json, fitted by ``make
+.. image:: img/startup.png
+
+7 Trim
+======
+
+Temperature is T = a + b x + c x^2 with x = ln(code) of the 2^16-cycle window
+(1.31 ms). The two trim points, -40 C and 125 C, fix a and b. The curvature c
+is a constant, c0 = -13.51 in calibration/curvature.json, fitted by ``make
 calibration`` on runs of the macro with the extracted core at sf and fs, by
 minimising the worst trim error over the runs at 1.20 and 1.32 V (0.78 C on
 those runs). The runs at 1.08 V are recorded but left out of the fit, because
 the reference leaves its regime there at -40 C. No trim row runs at sf or fs.
+The trim bench forms each code with both floor and ceiling of f times the
+window and keeps the worse error.
 
-5 Layout of the core
+The curves below come from the trim bench of the sign-off run of commit
+1fb26e0 (extracted core). The frequencies at both speeds come from the ratio
+bench of the same run.
+
+.. image:: img/frequency.png
+
+.. image:: img/trim_error.png
+
+8 Model
+=======
+
+model/tf_sensor.va is an event-free Verilog-A model of the macro for OpenVAF,
+with the macro's ports. An internal node integrates the frequency as phase,
+and the output is
+
+    out = vdd s (1 - tanh(20 cos(2 pi phase))) / 2
+
+with s a smooth step of en, so out is low at zero phase and rises a quarter
+cycle later. en low resets the phase within about 10 ns and holds out low.
+range blends the slow terms in smoothly, and dV scales with vref. The
+frequency is the period equation of section 1. Each term is tabulated at
+-40, -20, 0, 27, 50, 85 and 125 C and interpolated linearly in temperature,
+the currents in their logarithm.
+
+The terms come from block runs at the corner's supply and process, in the
+model bench (benches/model.py, ``make model``). Each is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Block run
+   * - Ic, Id
+     - tf_core with vc held at 0.15 and 0.30 V, charging and then
+       discharging, the comparator's bias diode as load; the harmonic mean
+       of the two levels
+   * - Switching charge
+     - the same run: what the core delivers beyond its settled current in
+       the first microsecond after chg switches at each threshold
+   * - C
+     - tf_cap with the top level's wiring on vc, charged and discharged at
+       the core's currents between 0.15 and 0.30 V from a start at
+       mid-swing, fast and slow
+   * - dV
+     - tf_div, vh - vl, enabled, vref 0.6 V through 100 ohm
+   * - Comparator delays
+     - tf_comp with its divider and the core's bias current, vc ramped at
+       the slope of Ic and Id on each speed's C
+
+The model's defaults are the typical corner's terms. The bench prints the
+terms at -40 C and 125 C, listed below for the sign-off run of commit
+1fb26e0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Typical, -40 C
+     - Typical, 125 C
+     - Slow, -40 C
+     - Slow, 125 C
+     - Fast, -40 C
+     - Fast, 125 C
+   * - Ic (uA)
+     - 4.489
+     - 0.5064
+     - 4.484
+     - 0.8161
+     - 3.849
+     - 0.2662
+   * - Id (uA)
+     - 4.144
+     - 0.505
+     - 4.087
+     - 0.7838
+     - 3.615
+     - 0.277
+   * - dV (mV)
+     - 149.7
+     - 149.7
+     - 149.7
+     - 149.6
+     - 149.7
+     - 149.6
+   * - C fast (pF)
+     - 3.341
+     - 3.343
+     - 3.67
+     - 3.673
+     - 3.011
+     - 3.012
+   * - C slow (pF)
+     - 13.3
+     - 13.31
+     - 14.62
+     - 14.63
+     - 11.98
+     - 11.98
+   * - td_up fast (ns)
+     - 17.76
+     - 122.4
+     - 17.6
+     - 77.07
+     - 20.45
+     - 232.2
+   * - td_dn fast (ns)
+     - 9.145
+     - 40.77
+     - 11.62
+     - 33.5
+     - 8.893
+     - 47.56
+   * - td_up slow (ns)
+     - 25.23
+     - 195.8
+     - 24.02
+     - 119.5
+     - 29.52
+     - 388.3
+   * - td_dn slow (ns)
+     - 5.193
+     - 18.22
+     - 10.87
+     - 13.01
+     - 3.64
+     - 26.74
+
+The bench then runs the model and the whole macro on transistors (extracted
+core) at the seven temperatures at fast speed. The worst difference is
+0.51 % at typical (125 C), 0.32 % at slow (-40 C) and 0.72 % at fast (125 C), against the 3 % limit. The model's own frequency at 27 C is
+1.941 MHz at typical (own row, 1.8 to 2.2 MHz), so that a fault in a block
+moves a figure of the model as well.
+
+9 Layout of the core
 ====================
 
 layout/tf_core.py draws tf_core with the kit's PCells (``make layout``). The
@@ -182,15 +576,15 @@ Metal1, none on the others).
 
 .. image:: img/tf_core_layout.png
 
-6 Design runs
-=============
+10 Design runs
+==============
 
 These runs are make targets outside CI, run once on the extracted core of
 commit a00cdd7 (netlist digest d13d41d1c1c6 of circuits/). Their tables are
 written to build/design/.
 
-6.1 Corner crossings
---------------------
+10.1 Corner crossings
+---------------------
 
 ``make crossings`` runs each block's shortest bench at the crossings of the
 corner ranges: ss at 1.08 and 1.32 V at -40 C, ff at 1.08 V at 125 C, and
@@ -237,12 +631,12 @@ delay at the slow ramp comes out slightly negative on the falling edge at
 ff, 125 C (-5.5 to -5.8 ns), the equivalent of an offset of about 0.1 mV at
 that slope; it has no row.
 
-6.2 Trim error at each supply
------------------------------
+10.2 Trim error at each supply
+------------------------------
 
 ``make trim-supplies`` runs the trim bench at each process corner (with its
 passives) at 1.08, 1.20 and 1.32 V, each trimmed at the same supply, with the
-constant curvature of section 4.2.
+constant curvature of section 7.
 
 .. list-table:: Error after two-point trim (C)
    :header-rows: 1
@@ -266,10 +660,10 @@ constant curvature of section 4.2.
 
 Only ss at 1.08 V misses the 3 C limit; the 1.5 C stretch is missed at ss,
 1.08 and 1.20 V and at ff at every supply. The miss at ss, 1.08 V is the
-headroom of section 8.
+headroom of section 11.
 
-6.3 Trim error under mismatch
------------------------------
+10.3 Trim error under mismatch
+------------------------------
 
 ``make trim-mismatch`` runs the trim bench on 10 mismatch samples (fixed
 seeds 1 to 10) at tt, 1.20 V, typical passives, each trimmed on its own
@@ -278,22 +672,30 @@ every sample meets both the 3 C limit and the 1.5 C stretch. The fast speed
 at 27 C ranges from 1.66 to 2.06 MHz over the 10 samples (sigma over mean
 7.1 %); the two-point trim removes that spread.
 
-7 Curves
-========
+11 Unmet items
+==============
 
-Both curves come from the trim bench of the sign-off run of commit 9201848,
-with the core extracted.
+Two rows of the specification are missed and stay in signoff/pending with
+their best figures and three recorded attempts each in the design notes.
 
-.. image:: img/frequency.png
+.. list-table::
+   :header-rows: 1
 
-.. image:: img/trim_error.png
+   * - Row
+     - Best figure
+     - Limit
+     - Cause
+   * - trim_error
+     - 9.01 C at slow; 2.00 C at fast and 0.45 C at typical
+     - at most 3 C
+     - the M2-side mirror pair leaves saturation at ss, 1.08 V, -40 C
+   * - supply_shift_extremes (own row)
+     - 11.2 % at slow, -40 C; at most 1.82 % elsewhere
+     - at most 2 %
+     - the same headroom at the cold end
 
-8 Open items
-============
-
-The trim row is missed at ss (9.01 C), because the M2-side mirror pair leaves
-saturation at 1.08 V and -40 C, which the own row supply_shift_extremes
-shows as an 11.2 % shift of the frequency there. Both have three recorded
-attempts in the design notes. The Verilog-A model, the counter with its flow
-and the chip bench, and two of the four planted faults are not built yet.
-signoff/pending lists each with its reason and best figure.
+The stretch rows are missed as well: trim_error_stretch (1.5 C) with the
+figures of trim_error, and freq_sigma (1.5 %) with 8.95 %. Only tf_core is
+drawn; tf_div, tf_cap, tf_comp and the top level keep their estimated wire
+loads, and there is no layout or LVS of the whole macro or of the counter
+beyond the flow's own.

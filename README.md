@@ -7,8 +7,10 @@ diode-connected NMOS, gives a current that falls steeply with temperature.
 Copies of that current charge and discharge a MIM capacitor between 0.15 V and
 0.30 V, and a PMOS-input comparator switches the threshold and the current, so
 the output is a square wave near 2 MHz (fast speed) or 0.5 MHz (slow speed) at
-27 C. A counter turns the frequency into a code, and temperature is recovered
-off-chip by a two-point trim. A restartable static start-up brings the
+27 C. A SystemVerilog counter turns the frequency into a code over a window
+of 2^10 to 2^19 cycles of a 50 MHz clock, and temperature is recovered
+off-chip by a two-point trim. An event-free Verilog-A model, whose terms come
+from block runs, stands in for the macro in long logic simulations. A restartable static start-up brings the
 reference up at every enable, after every power-down and after a supply ramp,
 and draws nothing once the reference runs.
 
@@ -17,13 +19,14 @@ and draws nothing once the reference runs.
                                      ^   │ chg,chgb
                          ibias ──────┘   v
     en ───> [ tf_core = tf_ref + tf_startup ] ──vc──> [ tf_cap ] <── range
+    out ──> [ tf_counter ] ──> code, valid         clk, rst_n, run, en, win
 ```
 
 ## 1 Blocks
 
-The blocks are hand-written SPICE on sg13_lv devices, one block a file. The
-core is also drawn, by a short klayout.db script, and every row of the macro
-simulates its extracted netlist.
+The analog blocks are hand-written SPICE on sg13_lv devices, one block a
+file. The core is also drawn, by a short klayout.db script, and every row of
+the macro simulates its extracted netlist.
 
 | Block | File | Function |
 |---|---|---|
@@ -34,17 +37,20 @@ simulates its extracted netlist.
 | tf_cap | circuits/tf_cap.spice | 16 cap_cmim units, 12 behind the range switch |
 | tf_comp | circuits/tf_comp.spice | PMOS-input two-stage comparator, threshold switch, output buffer |
 | tempfreq | circuits/tempfreq.spice | top level, instances and estimated wiring |
+| tf_counter | rtl/tf_counter.sv, flow/ | edge counter over a pin-selected window, through the kit's OpenROAD flow |
+| tf_sensor | model/tf_sensor.va | event-free model of the macro for OpenVAF, terms from the model bench |
 
 ## 2 Results
 
-The figures below come from `make test` on commit 9201848: `signoff run
+The figures below come from `make test` on commit 1fb26e0: `signoff run
 signoff/tf_core.toml` (the drawn core) and `signoff run
 signoff/tempfreq.toml` (the macro). In every row of the macro tf_core is the
 netlist extracted from its layout, and tf_div, tf_cap and tf_comp are
 schematics with estimated wire loads. The sign-off's own tables call such a
-mix "schematic", because not every cell is extracted. Each figure is the
-worst value over the corners and temperatures of its row; the corners are tt
-at 1.20 V, ss at 1.08 V with wcs passives and ff at 1.32 V with bcs passives.
+mix "schematic", because not every cell is extracted. The counter rows run
+the RTL in Icarus and the flow. Each figure is the worst value over the
+corners and temperatures of its row; the corners are tt at 1.20 V, ss at
+1.08 V with wcs passives and ff at 1.32 V with bcs passives.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
@@ -52,7 +58,7 @@ at 1.20 V, ss at 1.08 V with wcs passives and ff at 1.32 V with bcs passives.
 | freq_slow_typ | 0.45 to 0.55 MHz | 0.524 MHz | typical, 27 C | met |
 | freq_range | 0.2 to 12 MHz | 0.276 to 3.87 MHz | fast, 125 C | met |
 | ratio | 3.6 to 4.4 | 3.654 to 3.742 | fast, -40 C | met |
-| supply_shift | at most 2 % | 1.10 % | slow, 27 C | met |
+| supply_shift | at most 2 % | 1.09 % | slow, 27 C | met |
 | supply_shift_extremes (own row) | at most 2 % | 11.2 % (1.82 % elsewhere) | slow, -40 C | missed, pending |
 | start_enable | at most 20 us | 2.58 us | fast, 125 C | met |
 | start_restart | at most 20 us | 2.58 us | fast, 125 C | met |
@@ -61,24 +67,39 @@ at 1.20 V, ss at 1.08 V with wcs passives and ff at 1.32 V with bcs passives.
 | ref_loop_gain | at most 0.8 | 0.652 | fast, 125 C | met |
 | idd_on | at most 40 uA | 29.1 uA | typical, 27 C | met |
 | idd_pd | at most 250 nA | 123 nA | fast, 125 C | met |
-| trim_error | at most 3 C | 9.01 C (2.00 C fast, 0.46 C typical) | slow | missed, pending |
+| trim_error | at most 3 C | 9.01 C (2.00 C fast, 0.45 C typical) | slow | missed, pending |
 | trim_error_stretch | at most 1.5 C | 9.01 C | slow | stretch, missed |
 | freq_sigma | at most 1.5 % | 8.95 % | typical, 30 samples | stretch, missed |
-| model_error, code_error, counter and flow rows | | not built | | pending |
+| model_error | at most 3 % | 0.72 % | fast, 125 C | met |
+| model_freq_typ (own row) | 1.8 to 2.2 MHz | 1.941 MHz | typical, 27 C | met |
+| code_error | at most 1 count | 0 counts | all three corners | met |
+| counter_bench | 0 failures | 0 | nine cases | met |
+| counter_reset | 0 unknown outputs | 0 | 4,160 cycles | met |
+| flow_violations | 0 | 0 | after detailed routing | met |
+| flow_setup_slack | at least 0 ns | 8.75 ns | slow and fast, 5 % derate | met |
+| flow_hold_slack | at least 0 ns | 0.110 ns | slow and fast, 5 % derate | met |
 
-The drawn core (signoff/tf_core.toml) passes DRC and LVS, its extracted loop
-gain is 0.652 at fast, 125 C, and its area is 11,959 um2; that configuration
-signs off with SIGNOFF PASS. `make kitrules` measures two of the kit's rules
-on it: the largest distance from N+ outside a well to a substrate tie is
-10.4 um (LU.b, at most 20 um), and no wide line on Metal1 to Metal5 or
-TopMetal2 has a neighbour closer than its rule. Both planted faults fail as
-they must: a start-up that pulls only the mirror gate fails start_restart,
-and a finger of the common-centroid mirror swapped between two devices fails
-lvs. The curves below are from the trim bench of the same run, written by
-`scripts/plot-datasheet`; the layout plot is written by `scripts/plot-layout`.
+The verdict of signoff/tempfreq.toml is SIGNOFF OPEN: only the two pending
+rows trim_error and supply_shift_extremes fail, each with three recorded
+attempts in doc/design_notes.rst. The drawn core (signoff/tf_core.toml)
+passes DRC and LVS, its extracted loop gain is 0.652 at fast, 125 C, and its
+area is 11,959 um2; that configuration signs off with SIGNOFF PASS. `make
+kitrules` measures two of the kit's rules on it: the largest distance from
+N+ outside a well to a substrate tie is 10.4 um (LU.b, at most 20 um), and no
+wide line on Metal1 to Metal5 or TopMetal2 has a neighbour closer than its
+rule. The four planted faults fail as they must: a start-up that pulls only
+the mirror gate fails start_restart, a finger of the common-centroid mirror
+swapped between two devices fails lvs, a divider tap moved by one unit fails
+freq_fast_typ and the model's own row (1.343 MHz on the transistors and 1.335 MHz in the model at
+27 C), and a counter that counts both edges of its input fails counter_bench
+(22 failures). The curves below are from the ratio, trim and start
+benches of the same run, written by `scripts/plot-datasheet`; the layout
+plot is written by `scripts/plot-layout`. doc/datasheet.rst holds the
+figures at each corner.
 
 ![Output frequency](doc/img/frequency.png)
 ![Error after trim](doc/img/trim_error.png)
+![First periods after enable, restart and supply ramp](doc/img/startup.png)
 ![Drawn core](doc/img/tf_core_layout.png)
 
 ## 3 Use
@@ -99,17 +120,22 @@ signoff/tempfreq.toml):
     make test
 
 `make layout` writes build/gds/tf_core.gds and `make extract` its extracted
-netlist, build/extracted/tf_core.spice. Design benches run outside the
-sign-off with `make refdc`, `make refbreak`, `make refleak`, `make refloop`,
-`make comp`, `make div`, `make cap` and `make calibration`; the recorded
-sweeps `make crossings`, `make trim-supplies` and `make trim-mismatch` run the
-extracted core, and their results are in the datasheet, section 6 (Design
-runs).
+netlist, build/extracted/tf_core.spice. Single benches of the sign-off run at
+the typical corner with `make model` (the model against the transistors) and
+`make chip` (the macro with the counter through d_cosim); `make counter`,
+`make reset` and `make flow` run the counter's benches and its OpenROAD flow
+by themselves. Design benches run outside the sign-off with `make refdc`,
+`make refbreak`, `make refleak`, `make pdleak`, `make refloop`, `make comp`,
+`make div`, `make cap` and `make calibration`; the recorded sweeps `make
+crossings`, `make trim-supplies` and `make trim-mismatch` run the extracted
+core, and their results are in the datasheet, section 10 (Design runs).
 
 Python 3.11 with numpy, scipy and pytest runs the measurement code, the
 klayout Python module draws the core and measures its rules, Magic and Netgen
 (called by the sign-off) extract and compare it, ngspice 45 runs the benches,
-and the models are the ones in `$PDK_ROOT/ihp-sg13g2`. `scripts/plot-datasheet`
-also needs matplotlib. CI installs what it needs, runs the unit tests, draws
-the core and signs off both configurations in about 23 minutes on 8 cores (a
-clean clone of commit c9c894f).
+OpenVAF compiles the model, Icarus Verilog runs the counter (alone and
+through d_cosim), the stock OpenROAD flow in `$FLOW_HOME` places and routes
+it, and the models are the ones in `$PDK_ROOT/ihp-sg13g2`.
+`scripts/plot-datasheet` also needs matplotlib. CI installs what it needs,
+runs the unit tests, draws the core and signs off both configurations in
+@@CITIME on 8 cores (a clean clone of commit @@CICOMMIT).
