@@ -138,4 +138,4 @@ through d_cosim), the stock OpenROAD flow in `$FLOW_HOME` places and routes
 it, and the models are the ones in `$PDK_ROOT/ihp-sg13g2`.
 `scripts/plot-datasheet` also needs matplotlib. CI installs what it needs,
 runs the unit tests, draws the core and signs off both configurations in
-@@CITIME on 8 cores (a clean clone of commit @@CICOMMIT).
+about 20 minutes on 8 cores (19 min 57 s on a clean clone of commit 1f863ae).
