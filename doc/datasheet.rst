@@ -143,8 +143,9 @@ corner at a time, with a derate of 0.95 early and 1.05 late.
    * - Worst hold slack, same corners
      - 0.110 ns (fast corner)
 
-rst_n, en and sens are cut at their first synchroniser flop. run and win are
-constrained with 8 ns before the clock, code and valid with 8 ns after it.
+rst_n, en and sens are cut at their first synchroniser flop. run and win get
+an input delay of 8 ns, and code and valid an output delay of 8 ns, against
+the 20 ns clock.
 
 4 Characteristics
 =================
