@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import CASES
+from traces import write_trace
 from tempfreq.cosim import (CLOCK_PERIOD, CosimError, Trace, flagged_windows, measured_clock_index,
                             measured_window_edges, read_vcd)
 from tempfreq.spice import REPO_ROOT
@@ -26,8 +26,8 @@ OUT_EDGES = np.array([53.001, 60, 80, 132.999, 133.001, 140, 141, 170, 212.999, 
 
 
 @pytest.fixture
-def trace():
-    traces = read_vcd(CASES / "chip_trace.vcd")
+def trace(tmp_path):
+    traces = read_vcd(write_trace(tmp_path, "chip_trace"))
     return traces, traces["clk"].rising_edges()
 
 
@@ -97,9 +97,9 @@ def test_clock_edges_of_a_whole_clock():
     assert clock[0] == pytest.approx(10 * NS)
 
 
-def test_clock_edges_refuse_a_missing_or_broken_clock():
+def test_clock_edges_refuse_a_missing_or_broken_clock(tmp_path):
     with pytest.raises(CosimError):
-        chip.clock_edges(read_vcd(CASES / "chip_trace_no_clock.vcd"), 330 * NS)
+        chip.clock_edges(read_vcd(write_trace(tmp_path, "chip_trace_no_clock")), 330 * NS)
     with pytest.raises(CosimError):
         chip.clock_edges({"clk": uniform_clock(1e-6)}, 2e-6)
     gap = uniform_clock(2e-6)

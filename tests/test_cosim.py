@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
+from traces import write_trace
 from tempfreq.cosim import (CLOCK_PERIOD, CODE_BITS, COSIM_TROUBLE, CosimError, Trace, bus_value,
                             clock_edge, clock_index, flagged_windows, match_valids, read_figure,
                             read_vcd, window_edges)
@@ -49,15 +50,15 @@ def test_cosim_warning_is_trouble():
 # ----------------------------------------------------------------------------
 # VCD traces
 # ----------------------------------------------------------------------------
-def test_vcd_traces():
-    traces = read_vcd(CASES / "counter_trace.vcd")
+def test_vcd_traces(tmp_path):
+    traces = read_vcd(write_trace(tmp_path, "counter_trace"))
     assert sorted(traces) == ["code0", "code1", "sens", "valid"]
     assert list(traces["sens"].rising_edges()) == pytest.approx([1e-9, 5e-9, 9e-9], abs=1e-15)
     assert traces["valid"].pulses() == [(pytest.approx(20.01e-9), pytest.approx(20e-9))]
 
 
-def test_bus_is_msb_first_and_refuses_unknown():
-    traces = read_vcd(CASES / "counter_trace.vcd")
+def test_bus_is_msb_first_and_refuses_unknown(tmp_path):
+    traces = read_vcd(write_trace(tmp_path, "counter_trace"))
     assert bus_value(traces, ["code1", "code0"], 20.01e-9) == 2
     assert bus_value(traces, ["code1", "code0"], 8e-9) == 0
     with pytest.raises(CosimError):
@@ -65,11 +66,15 @@ def test_bus_is_msb_first_and_refuses_unknown():
 
 
 @pytest.mark.parametrize("name, error", [("missing.vcd", FileNotFoundError),
-                                         ("empty.txt", CosimError),
-                                         ("counter_trace_garbled.vcd", CosimError)])
+                                         ("empty.txt", CosimError)])
 def test_bad_vcd_raises(name, error):
     with pytest.raises(error):
         read_vcd(CASES / name)
+
+
+def test_garbled_vcd_raises(tmp_path):
+    with pytest.raises(CosimError):
+        read_vcd(write_trace(tmp_path, "counter_trace_garbled"))
 
 
 # ----------------------------------------------------------------------------
