@@ -8,13 +8,14 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RUN      := scripts/spice-run
 
 .PHONY: all sim test unit layout extract kitrules signoff refdc refbreak refleak refloop comp div cap calibration \
-        crossings trim-supplies trim-mismatch model chip reset counter flow pdleak clean
+        crossings trim-supplies trim-mismatch start-mismatch model chip reset counter flow pdleak clean
 
 all: test
 
-# Main job: the frequency bench at the typical corner
-sim:
-	$(SIGNOFF) sim $(CONFIG) freq --corner typical
+# Main job: the frequency bench at the typical corner and 27 C, without the
+# mismatch samples of freq_sigma and the temperatures of freq_range
+sim: layout
+	$(SIGNOFF) sim $(CONFIG) freq --corner typical --samples 0 --at temp=27
 
 # Unit tests, the drawn core, then the whole sign-off of every configuration
 test: unit layout kitrules signoff
@@ -94,6 +95,10 @@ trim-supplies: extract
 
 trim-mismatch: extract
 	$(PYTHON) benches/design/trimsweep.py mismatch
+
+# Reference start-up over mismatch samples at ss, 1.08 V, -40 and 125 C
+start-mismatch: extract
+	$(PYTHON) benches/design/startmismatch.py
 
 # Trim curvature fitted on the sf and fs corners, committed with its runs
 calibration: extract

@@ -62,5 +62,9 @@ if sb_b < 0.9*vsup
 end
 echo "ok = $&ok"
 echo "iref_ua = $&iref_ua"
+
+* Latch of the ramp core at the end of the ramp
+meas tran s_ramp find v(xcorea.xstart.s) at=5u
+echo "s_ramp_v = $&s_ramp"
 .endc
 .end

@@ -46,7 +46,8 @@ def run(args):
         if calibration.get("window_bits") != WINDOW_BITS:
             raise RuntimeError(f"{args.calibration} is fitted for another window than 2^{WINDOW_BITS}")
         c0, c1 = float(calibration["c0"]), float(calibration["c1"])
-        log.info("curvature c0 %g  c1 %g from %s", c0, c1, args.calibration)
+        law = calibration.get("law", "log")
+        log.info("law %s  curvature c0 %g  c1 %g from %s", law, c0, c1, args.calibration)
 
         # Simulations
         jobs = []
@@ -65,7 +66,7 @@ def run(args):
         # Codes and trim
         codes = [window_codes(f, WINDOW_BITS) for f in frequencies]
         log.info("codes %s", codes)
-        error = trim_error([low for low, _ in codes], [high for _, high in codes], c0, c1)
+        error = trim_error([low for low, _ in codes], [high for _, high in codes], c0, c1, law=law)
     except Exception:
         log.exception("trim bench failed")
         return 1

@@ -5,6 +5,6 @@
 .include circuits/tf_startup.spice
 
 .subckt tf_core vdd vss en chg chgb vc ibias
-xref    vdd vss en chg chgb vc ibias a b c d   tf_ref
-xstart  vdd vss en a b c                      tf_startup
+xref    vdd vss en chg chgb vc ibias a b c d e tf_ref
+xstart  vdd vss en a b c e                    tf_startup
 .ends tf_core

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * tf_ref.spice    temperature-dependent beta-multiplier reference
 * ----------------------------------------------------------------------------
-.subckt tf_ref vdd vss en chg chgb vc ibias a b c d
+.subckt tf_ref vdd vss en chg chgb vc ibias a b c d e
 
 * ----------------------------------------------------------------------------
 * Enable complement
@@ -15,20 +15,19 @@ xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u          $ logic, W 
 * ----------------------------------------------------------------------------
 * PMOS mirror and cascodes
 * ----------------------------------------------------------------------------
-* At ss, 1.08 V, -40 C node c sits near 1.01 V, so the M2-side pair leaves
-* saturation there. Without its cascode the shift across the supply at 27 C
-* exceeds 2 % at ss, so the cascode stays.
-xmp1    s1    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ W/L 12, VSG stays above 0.15 V at ff/125 C
-xmc1    a     b     s1    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ same as mirror so the cascode bias rule holds
-xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy into the M2 branch
-xmc2    c     b     s2    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 cascode, sets the supply rejection at 27 C
+* Node c stays near 0.79 V at ss, 1.08 V, -40 C, so the M2-side pair keeps
+* its margin with the cascode in place.
+xmp1    s1    a     vdd   vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ W/L 9, moderate inversion, VSG above 0.19 V at ff/125 C
+xmc1    a     b     s1    vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ same as mirror so the cascode bias rule holds
+xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 copy into the M2 branch
+xmc2    c     b     s2    vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 cascode, 36 mV margin at ss/1.08 V/-40 C
 
 * Cascode bias
-* The quarter-W/L device is fed by a 3x copy of MR, which carries about 4.3
-* times the branch current at tt, 27 C because of DIBL in the copy. The extra
+* The quarter-W/L device is fed by a copy of MR made of its own units, which
+* carries more than the branch current because of DIBL in the copy. The extra
 * current buys saturation margin for the mirror without changing its W/L.
-xmpb    b     b     vdd   vdd  sg13_lv_pmos w=6u    l=2u  ng=1       $ quarter of the mirror W/L
-xmrb    b     d     fb    vss  sg13_lv_nmos w=2.19u l=0.13u          $ 3x MR, sets the mirror VSD
+xmpb    b     b     vdd   vdd  sg13_lv_pmos w=4.5u  l=2u  ng=1       $ quarter of the mirror W/L
+xmrb    b     d     fb    vss  sg13_lv_nmos w=44u   l=0.13u ng=8     $ eight MR units, 2.3 to 7 times the branch current (DIBL)
 xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 4 uA
 
 * ----------------------------------------------------------------------------
@@ -36,15 +35,21 @@ xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot swit
 * ----------------------------------------------------------------------------
 * MR sits at minimum length because there the threshold is highest and falls
 * least with temperature. Longer MR leaves no running state at ff/125 C.
-* M1 is split into two parts in series with one gate. The narrow lower part
-* sets the current. The wide upper part sits in weak inversion and holds the
-* lower drain near 0.5 V, because a follows vdd and a plain M1 (VA near 20 V
-* at any length) moved the current by 2.1 % across 1.08 to 1.32 V.
-xm1     a     c     m1s   vss  sg13_lv_nmos w=12u   l=10u            $ 31x the lower part, VGS near 0.3 V at tt/27 C
-xm1b    m1s   c     f1    vss  sg13_lv_nmos w=0.385u l=10u           $ long, lowest VT, sets 2.2 uA at tt/27 C
+* The rppd string under M1 limits the current at the cold end, where I R is
+* large, and hardly acts when hot. The law is flatter, so node c stays low
+* enough at ss, 1.08 V, -40 C while the degeneration also lowers the hot loop
+* gain. M1 is split into two parts in series with one gate. The lower part
+* sets the current, and the wide upper part holds the lower drain against
+* vdd, because a plain M1 moved the current by about 1.5 % across the supply.
+xm1     a     c     m1s   vss  sg13_lv_nmos w=140u  l=2u  ng=14      $ 10x the lower part, holds its drain against vdd
+xm1b    m1s   c     r1    vss  sg13_lv_nmos w=14u   l=10u ng=2       $ long, lowest VT, 140 um2 for matching
+xr1     r1    r2    vss  rppd w=1u l=120u                             $ degeneration, about 125 kohm in four units
+xr2     r2    r3    vss  rppd w=1u l=120u                             $ degeneration unit
+xr3     r3    r4    vss  rppd w=1u l=120u                             $ degeneration unit
+xr4     r4    f1    vss  rppd w=1u l=120u                             $ degeneration unit
 xf1     f1    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, blocks M1 leakage in power-down
-xm2     c     c     d     vss  sg13_lv_nmos w=13.32u l=10u ng=2      $ 35x M1b, keeps 0.27 uA at ff/125 C, loop gain under 0.75
-xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold sets the loop voltage
+xm2     c     c     d     vss  sg13_lv_nmos w=16u   l=2u  ng=2      $ W/L 8, keeps c above 0.19 V at ff/125 C
+xmr     d     d     vss   vss  sg13_lv_nmos w=16.5u l=0.13u ng=3     $ three minimum-length units, threshold sets the loop voltage
 
 * ----------------------------------------------------------------------------
 * Charge source
@@ -55,8 +60,8 @@ xmr     d     d     vss   vss  sg13_lv_nmos w=0.73u l=0.13u          $ threshold
 * reconnects; a park level matched to that VSG overshot at ss/-40 C.
 * Both switches of a pair take the same gate signal, with opposite device
 * types, so the pair can never be open or shorted by a skew between chg and chgb.
-xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy of the branch current
-xmc3    o3    b     s3    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ cascode for output resistance
+xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 copy of the branch current
+xmc3    o3    b     s3    vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ cascode for output resistance
 xsp     vc    chgb  o3    vdd  sg13_lv_pmos w=1u    l=0.13u          $ steering, small charge injection
 xspd    o3    chgb  park  vss  sg13_lv_nmos w=0.5u  l=0.13u          $ dump while discharging
 xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ as the sink diode, parks o3 near 0.2 V
@@ -64,17 +69,17 @@ xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ as the si
 * ----------------------------------------------------------------------------
 * Discharge sink
 * ----------------------------------------------------------------------------
-xmp4    s4    a     vdd   vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ 1:1 copy feeding the sink diode
-xmc4    e     b     s4    vdd  sg13_lv_pmos w=24u   l=2u  ng=4       $ cascode
-xne     e     e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ long for low DIBL, VGS near 4 UT (0.13 V) at ff/125 C
-xns     o4    e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ 1:1 with the sink diode
+xmp4    s4    a     vdd   vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 copy feeding the sink diode
+xmc4    e     b     s4    vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ cascode
+xne     e     e     vss   vss  sg13_lv_nmos w=8u    l=8u  ng=2       $ long for low DIBL, 64 um2 for matching
+xns     o4    e     vss   vss  sg13_lv_nmos w=8u    l=8u  ng=2       $ 1:1 with the sink diode
 xsn     vc    chgb  o4    vss  sg13_lv_nmos w=1u    l=0.13u          $ steering
 xsnd    o4    chgb  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u          $ dump from vdd while charging
 
 * ----------------------------------------------------------------------------
 * Comparator bias
 * ----------------------------------------------------------------------------
-xnb     ob    e     vss   vss  sg13_lv_nmos w=2u    l=4u  ng=1       $ 1:1, bias tracks the period
+xnb     ob    e     vss   vss  sg13_lv_nmos w=8u    l=8u  ng=2       $ 1:1, bias tracks the period
 xnbs    ibias en    ob    vss  sg13_lv_nmos w=1u    l=0.13u          $ series switch, ibias sits at vdd in power-down
 
 * ----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * tf_startup.spice    restartable static start-up, half latch
 * ----------------------------------------------------------------------------
-.subckt tf_startup vdd vss en a b c
+.subckt tf_startup vdd vss en a b c e
 
 * Enable complement
 xinvp1  ninv  en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u    $ logic, off leg stacked
@@ -10,7 +10,8 @@ xinvn2  enb   en    ninvn vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg s
 xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg stacked
 
 * Sense and keeper
-xsense  s     c     vss   vss  sg13_lv_nmos w=1u l=0.5u      $ beats the keeper at the lowest running c (ff, 125 C)
+xsense  s     e     sn    vss  sg13_lv_nmos w=8u l=8u ng=2   $ copy of the sink diode, sinks the branch current once it flows
+xsensc  sn    c     vss   vss  sg13_lv_nmos w=8u l=8u ng=2   $ long, low VT: conducts once c rises, off at c = 0
 xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=4u     $ weak, so the sense device flips the latch
 
 * Latch inverter

@@ -11,8 +11,10 @@ tempfreq-monitor datasheet
 
 tempfreq-monitor is a frequency-output temperature sensor for IHP SG13G2. A
 self-biased beta multiplier, whose resistor is a diode-connected NMOS at
-minimum length, gives a current that falls about eight times from -40 C to
-125 C. Copies of it charge and discharge a MIM capacitor between 0.15 V and
+minimum length, gives a current that falls about 2.4 times from -40 C to
+125 C at the typical corner. An rppd string under the pair's input device
+limits the current at the cold end, so the reference fits a 1.08 V supply
+at the slow corner and -40 C. Copies of it charge and discharge a MIM capacitor between 0.15 V and
 0.30 V, and a PMOS-input comparator switches the threshold and the current
 direction. A SystemVerilog counter, clocked at 50 MHz, counts the output's
 rising edges over a selected window, and temperature is read off-chip from
@@ -262,9 +264,9 @@ run the typical corner at 27 C, the slow one at -40 C and the fast one at
 
 Two rows run on mismatch samples with fixed seeds. The reference started
 and restarted in every one of 200 samples at ss, 1.08 V, -40 and 125 C
-(start_mismatch, at most 1 in 100 may fail). The fast speed at tt, 27 C has a
-sigma over mean of 8.95 % over 30 samples, against the 1.5 % of the stretch
-row freq_sigma, which is missed.
+(start_mismatch, none of 100 samples may fail to start or restart). The fast
+speed at tt, 27 C has a sigma over mean of 8.95 % over 30 samples, against
+the 1.5 % of the stretch row freq_sigma, which is missed.
 
 5 Power-down current
 ====================
@@ -388,38 +390,49 @@ rest is junction and gate leakage.
 6 Start-up
 ==========
 
-A half latch senses the gate of the NMOS pair. While the reference is off it
-holds the actuator on, which pulls both the mirror gate and the cascode gate
-toward mid-supply through long devices, each with a short device in series
-that blocks its leakage once the reference runs. Once the pair's gate rises,
-the sense device flips the latch, the keeper turns off, and the start-up
-draws no current. Power-down pulls the PMOS gates to vdd, the NMOS gates and
-vc to ground, opens every long device that would hold vdd, and re-arms the
-latch, so every enable starts from the same state. Capacitors on the latch
-arm it during a supply ramp with en high. With and without the start-up and
-the clamps, the hot current differs by at most 0.28 % (``make refleak``,
-schematic, ff at 1.08 V, 125 C).
+A half latch senses the branch current. Its sense is a copy of the sink
+diode in series with a long device on the gate of the NMOS pair, so it sinks
+a copy of the reference current from the latch node once current flows and
+the pair's gate has risen. Both are off while the reference sits in its zero
+state and in power-down. While the reference is off the
+latch holds the actuator on, which pulls both the mirror gate and the
+cascode gate toward mid-supply through long devices, each with a short
+device in series that blocks its leakage once the reference runs. Once the
+copy's current beats the keeper, the latch flips, the keeper turns off, and
+the start-up draws no current. Power-down pulls the PMOS gates to vdd, the
+NMOS gates and vc to ground, opens every long device that would hold vdd,
+and re-arms the latch, so every enable starts from the same state.
+Capacitors on the latch arm it during a supply ramp with en high.
 
 The curves below are the start bench's waveforms at the slowest corner (ff,
 1.32 V, 125 C, extracted core, sign-off run of commit 1fb26e0). The upper
 panel shows an enable, a power-down and a restart, the lower one a 5 us
-supply ramp with en high. The first full period ends 2.58 us after enable, 2.58 us after the restart and 9.15 us after the start of the ramp after the
-event.
+supply ramp with en high. The first full period ends 2.58 us after enable,
+2.58 us after the restart and 9.15 us after the end of the 5 us ramp.
 
 .. image:: img/startup.png
 
 7 Trim
 ======
 
-Temperature is T = a + b x + c x^2 with x = ln(code) of the 2^16-cycle window
-(1.31 ms). The two trim points, -40 C and 125 C, fix a and b. The curvature c
-is a constant, c0 = -13.51 in calibration/curvature.json, fitted by ``make
-calibration`` on runs of the macro with the extracted core at sf and fs, by
-minimising the worst trim error over the runs at 1.20 and 1.32 V (0.78 C on
-those runs). The runs at 1.08 V are recorded but left out of the fit, because
-the reference leaves its regime there at -40 C. No trim row runs at sf or fs.
-The trim bench forms each code with both floor and ceiling of f times the
-window and keeps the worse error.
+Temperature is T = a + b x + c x^2 with x the code of the 2^16-cycle window
+(1.31 ms). The two trim points, -40 C and 125 C, fix a and b. The curvature
+is a constant over the span between the two trim codes, c = c0 / (x_low -
+x_high)^2, so it does not depend on the part's frequency scale. c0 = -26.29
+in calibration/curvature.json is fitted by ``make calibration`` on runs of
+the macro with the extracted core at sf and fs, at 1.08, 1.20 and 1.32 V, by
+minimising the worst trim error over those six runs (0.84 C on them). No
+trim row runs at sf or fs. The trim bench forms each code with both floor
+and ceiling of f times the window and keeps the worse error.
+
+The law's form has changed twice. The constant curvature in ln(code) of the
+previous reference was chosen after its second attempt had been seen at the
+tested corners. The present form, in the code itself, was chosen for the
+flatter current law of the degenerated reference on the sf and fs
+calibration runs alone, where ln(code) left 8.77 C, and before any trim run
+of that reference at a tested corner. Its first sizing was then changed after
+its trim runs at the tested corners had shown a knee at the fast corner
+(design notes, section 8.4), and c0 was fitted again on new calibration runs.
 
 The curves below come from the trim bench of the sign-off run of commit
 1fb26e0 (extracted core). The frequencies at both speeds come from the ratio
@@ -557,17 +570,35 @@ moves a figure of the model as well.
 9 Layout of the core
 ====================
 
-layout/tf_core.py draws tf_core with the kit's PCells (``make layout``). The
-PMOS mirror, its cascodes, the copies and the bias device share one
-common-centroid array with dummies at both ends; the NMOS pair is
-common-centroid with the narrow lower part of M1 on its axis and dummies at
-both ends; MR, the sinks, the steering and power-down switches, the start-up
-and substrate and well ties fill the other rows. Every port is labelled on
-metal in the top cell. The core is 11,959 um2. It passes DRC and LVS in its
-own configuration, signoff/tf_core.toml, whose refloop row gives a loop gain
-of 0.652 at ff, 125 C on the extracted netlist (SIGNOFF PASS, same run). A
-patch that swaps one finger of the mirror between two devices fails lvs
-there.
+layout/tf_core.py draws tf_core with the kit's PCells (``make layout``). Its
+rows, each with dummies at both ends, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Placement
+   * - PMOS mirror
+     - mp1 mp2 mp3 mp4, mpb, mp4 mp3 mp2 mp1 (units of two 4.5 um fingers)
+   * - Cascodes
+     - mc1 mc2 mc4 mc3, mc3 mc4 mc2 mc1
+   * - NMOS pair
+     - M2, M1 upper half, M1 lower part, M1 upper half, M2
+   * - MR and its copy
+     - four xmrb units, three MR units, four xmrb units (one 5.5 um finger each)
+   * - Sinks
+     - ns nb ne ne nb ns (one 4 um finger each)
+   * - Degeneration
+     - four rppd strips of 120 um side by side, between two substrate ties
+
+Every matched group shares its centroid, which tests/test_layout_centroid.py
+checks on the GDS. The start-up latch nodes s and sb run with the vdd track
+between them (0.84 fF of coupling in the extracted netlist, against 34.4 fF
+before). Every port is labelled on metal in the top cell. The core is
+@AREA@ um2. It passes DRC and LVS in its own configuration,
+signoff/tf_core.toml, whose refloop row gives a loop gain of @LOOP@ at ff,
+125 C on the extracted netlist (SIGNOFF PASS, same run). A patch that swaps
+the drain nets of one mirror unit and the bias device fails lvs there.
 
 ``make kitrules`` measures two of the kit's rules on the drawn core: the
 largest distance from any N+ area outside a well to a substrate tie is

@@ -319,6 +319,22 @@ its own keeps within 0.68 C (``make trim-mismatch``, 10 samples at tt, the
 datasheet's section on design runs), so the spread costs trim range rather
 than accuracy.
 
+5.5 The law for the degenerated reference
+-----------------------------------------
+
+The form of attempt 3's law (a constant curvature in ln(code)) was chosen
+after attempt 2 had been seen at the tested corners. With the reference of
+section 8 the current law is flatter, and ln(code) bends too much: on the
+calibration runs alone (``make calibration``, extracted core, sf and fs at
+1.08, 1.20 and 1.32 V) the best constant curvature in ln(code) left 8.77 C.
+A quadratic in the code itself, with its curvature taken over the span
+between the two trim codes so that it does not depend on the part's
+frequency scale, left 0.84 C on all six runs (curvature -26.29). A constant
+curvature in the raw code left 0.60 C, but it would change with each part's
+frequency scale. Forms in 1/code, sqrt(code) and the code over either trim
+code alone left 1.6 to 30 C. The span law was chosen on those runs before
+any trim run of the new reference at the tested corners.
+
 6 Changed plan for the corners
 ==============================
 
@@ -488,3 +504,142 @@ copy, the model bench gave 1.335 MHz at 27 C and still followed the
 transistors within 0.84 % (``signoff sim signoff/tempfreq.toml model
 --corner typical``).
 
+
+8 Reference for the cold end
+============================
+
+8.1 Budget
+----------
+
+The resized reference of section 6 left node c at 1.011 V at ss, 1.08 V,
+-40 C, and its branch current fell 16.6 times from there to ff, 1.32 V, 125 C
+(DC sweep of the schematic, ``make refdc`` on commit e5731ad). With the kit's
+figures at ss, -40 C (VDS,sat of the W/L 12 mirror 0.114 V and of its
+cascode 0.125 V, VT of the long M1 0.28 V, VT of MR 0.50 V) the budget is the
+following set of conditions, each with 30 mV a device:
+
+.. code-block:: none
+
+   M2 side      c(cold)  <= VDD - VDS,sat(mp2) - VDS,sat(mc2) - 60 mV
+   M1 side      VSG(mp1) + VDS,sat(M1) + I R + 30 mV <= VDD
+   loop         c = VGS2 + VGS(MR) = VT1 + Vov1 + I R
+   hot gain     G = gm1 / (1 + gm1 R) * (1/gm2 + 1/gmR) >= 4 n UT / (Vov1 + 2 I R)
+                G <= 0.75 at ff, 1.32 V, 125 C
+
+With R = 0 the hot condition needs Vov1(hot) >= 0.233 V, and the law of
+section 6 fixes Vov1(cold) / Vov1(hot) = 2.72, so c(cold) >= 0.91 V against
+the 0.80 V that the M2 side allows at 1.08 V.
+
+8.2 Mechanisms tried
+--------------------
+
+Three mechanisms were run as DC sweeps of the schematic reference from -40 to
+125 C at the three corners and the supply crossings, with a small current
+injected into c for the loop gain (design runs in a private copy of
+``make refdc``):
+
+- Lower density in M2 and MR alone (three times wider, R = 0). c fell to
+  0.82 V at ss, 1.08 V, -40 C, but the hot current fell to 0.03 uA at
+  ff, 1.32 V, 125 C, where the loop sits at its fold. Widening moves the hot
+  end more than the cold end, as the review predicted (X1).
+- A PMOS mirror between W/L 6 and 30, with the quarter-W/L bias fed by 1 to
+  3 MR copies. The M2-side margins moved by 20 to 40 mV only, and the
+  diode-side cascode mc1 stayed 0.12 to 0.14 V short at ff, 125 C for every
+  mirror sizing, because the mirror's VSG there (0.19 V) is smaller than the
+  two saturation voltages it must hold (0.14 V each in weak inversion).
+- Source degeneration of M1 by an rppd resistor. At the cold end I R takes
+  about 0.37 V of the loop voltage and limits the current, so the law is
+  flatter and c stays low. When hot, I R is only about 37 mV, and the
+  degeneration lowers the gain instead. This mechanism closes the budget and
+  was chosen.
+
+8.3 Chosen reference
+--------------------
+
+M1 keeps its composite form (an upper part of ten times the lower W/L at
+L = 2 um over a long lower part, 14 um by 10 um), with four rppd units of
+about 31 kohm under it. A plain M1 of the same lower size moved the branch
+current by 1.4 to 4.8 % across the supply, the composite by 0.2 to 0.8 %, so
+the upper part stays. M2 is 16 um by 2 um, MR three 5.5 um units at minimum
+length, xmrb eight of the same units, and the mirror and its copies W/L 9.
+The sink diode, the sink and the comparator bias copy are 8 um by 8 um.
+
+The schematic figures are listed below (DC operating points, vc held at
+0.225 V while charging).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - c
+     - Branch current
+     - Worst margins
+   * - ss, 1.08 V, -40 C
+     - 0.787 V
+     - 2.98 uA, +0.34 % at 1.32 V
+     - m1 +0.009, mc2 +0.036, mp2 +0.039 V
+   * - tt, 1.20 V, 27 C
+     - 0.56 V
+     - 2.16 uA, +0.23 % at 1.32 V
+     -
+   * - ff, 1.32 V, 125 C
+     - 0.190 V
+     - 0.718 uA, +0.84 % from 1.08 V
+     - mc1 -0.131 V; loop gain 0.53
+
+The branch current now falls 4.2 times from ss, -40 C to ff, 125 C, and
+2.4 times over temperature at tt. The upper part of M1 keeps only 9 mV at
+ss, 1.08 V, -40 C, below the 30 mV target. The diode-side cascode mc1 stays
+short at ff, 125 C, for the reason given in section 8.2. The diodes M2, MR,
+the sink diode and the park diode show VDS - VDS,sat below zero when hot,
+because in weak inversion their VGS is smaller than the model's saturation
+voltage. They are diodes, so their current is set by their gate, and ``make
+refdc`` lists them apart.
+
+8.4 A knee at the fast corner
+-----------------------------
+
+The first sizing of this reference had MR as six units, M2 at 20 um by 2 um
+and four 104 um units of rppd. It met the slow and typical corners (trim
+error 0.94 and 0.32 C) but left 4.43 C at the fast corner (``signoff sim
+signoff/tempfreq.toml trim``, extracted core, span law). At ff, 125 C node c
+ran at 0.10 V, with M2 and MR deep in weak inversion, and the frequency fell
+2.3 times between 85 and 125 C against 1.6 times at tt. No curvature fitted
+on sf and fs follows that knee, and even the fast corner's own best
+curvature left 2.0 C. A DC sweep of the branch current at the seven trim
+temperatures, trimmed with the span law, reproduced the miss (4.18 C at ff)
+and ranked the resizings in seconds: fewer MR units and a narrower M2 keep c
+above 0.19 V at ff, 125 C and the fast corner within about 1.1 C, at the
+cost of c at the cold end (0.787 V instead of 0.758 V) and a flatter law.
+
+8.5 The start-up sense moved to the sink diode
+----------------------------------------------
+
+With the first sizing of the new law, node c ran at only 0.10 V at ff,
+1.32 V, 125 C, and it still runs at 0.19 V with the final one. A sense device
+on c alone cannot tell that from the 0.14 V that leakage left on c in the
+zero state (X17). The sense is now a copy of the sink diode, gate on e, in
+series with a long device whose gate is on c. The stack sinks a copy of the
+branch current from s once current flows and c has risen, and both devices
+are off in the zero state and in power-down, where e and c are at ground.
+
+A first sense on e alone flipped the latch at ss, 1.08 V, -40 C before the
+loop had taken over (``scripts/spice-run benches/refstart.sp ss 1.08 -40``,
+schematic). The actuator's current reached e within 0.2 us, but M2 was
+100 um by 10 um, 7 pF on c, which the mirror had not charged when the
+actuator let go, and the reference fell back to its zero state. M2 at 20 um
+by 2 um (0.3 pF) fixed that case.
+
+The review of the plan (design review, section 6) then showed three faults
+of the sense on e alone. During a supply ramp at ss, 1.08 V, -40 C the latch
+flipped at 0.71 V of supply, where the reference cannot run, and the current
+took 15.5 us after the ramp to settle on the final sizing. When hot, the
+copy leaked more than the arming capacitor couples in, so the latch never
+armed during a ramp. In power-down the re-arm device drove 84 nA through the
+copy at ff, 1.32 V, 125 C. The series device on c removed the power-down
+path (112.8 nA in all at ff, 125 C against 165 nA, ``make pdleak``,
+schematic). The cold ramp still flips the latch at about 0.73 V of supply,
+and the current settles 7.3 to 9.9 us after the ramp over six mismatch
+samples (schematic, refstart with the current written out). That is inside
+the 20 us of start_ramp but leaves less margin than the previous start-up,
+and hot starts still come from leakage rather than from the armed latch.

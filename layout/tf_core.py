@@ -46,27 +46,41 @@ def pdummy(w, l):
     return pmos("dummy", w, l, 1, "vdd", "vdd", "vdd")
 
 
-# NMOS pair: M2 halves outside, M1 halves inside, the narrow xm1b on the axis
+# NMOS pair: M2 halves outside, M1 halves inside, the long xm1b on the axis
 PAIR = [
-    ptap(), ndummy(6, 10),
-    nmos("xm2",  6.66, 10,   1, "c",   "c", "d"),
-    nmos("xm1",  6,    10,   1, "a",   "c", "m1s"),
-    nmos("xm1b", 0.385, 10,   1, "m1s", "c", "f1"),
-    nmos("xm1",  6,    10,   1, "a",   "c", "m1s"),
-    nmos("xm2",  6.66, 10,   1, "c",   "c", "d"),
-    ndummy(6, 10), ptap(),
-    nmos("xmr",  0.73, 0.13, 1, "d",   "d", "vss"),
-    ptap(),
+    ptap(), ndummy(8, 2),
+    nmos("xm2",  8,  2,  1, "c",   "c", "d"),
+    nmos("xm1",  70, 2,  7, "a",   "c", "m1s"),
+    nmos("xm1b", 14, 10, 2, "m1s", "c", "r1"),
+    nmos("xm1",  70, 2,  7, "a",   "c", "m1s"),
+    nmos("xm2",  8,  2,  1, "c",   "c", "d"),
+    ndummy(8, 2), ptap(),
 ]
 
-# Sinks: the diode between its two copies
+# MR at the centre of its copy xmrb, every unit one 5.5 um finger
+LOOP = [
+    ptap(), ndummy(5.5, 0.13),
+    nmos("xmrb", 22,   0.13, 4, "b", "d", "fb"),
+    nmos("xmr",  16.5, 0.13, 3, "d", "d", "vss"),
+    nmos("xmrb", 22,   0.13, 4, "b", "d", "fb"),
+    ndummy(5.5, 0.13), ptap(),
+]
+
+# Sinks: ns nb ne ne nb ns, one 4 um finger a unit
 SINKS = [
-    ptap(), ndummy(2, 4),
-    nmos("xns", 2, 4, 1, "o4", "e", "vss"),
-    nmos("xne", 2, 4, 1, "e",  "e", "vss"),
-    nmos("xnb", 2, 4, 1, "ob", "e", "vss"),
-    ndummy(2, 4), ptap(),
-    nmos("xpark", 20, 1, 4, "park", "park", "vss"),
+    ptap(), ndummy(4, 8),
+    nmos("xns", 4, 8, 1, "o4", "e", "vss"),
+    nmos("xnb", 4, 8, 1, "ob", "e", "vss"),
+    nmos("xne", 4, 8, 1, "e",  "e", "vss"),
+    nmos("xne", 4, 8, 1, "e",  "e", "vss"),
+    nmos("xnb", 4, 8, 1, "ob", "e", "vss"),
+    nmos("xns", 4, 8, 1, "o4", "e", "vss"),
+    ndummy(4, 8), ptap(),
+]
+
+SENSE = [
+    nmos("xsense", 8, 8, 2, "s",  "e", "sn"),
+    nmos("xsensc", 8, 8, 2, "sn", "c", "vss"),
     ptap(),
 ]
 
@@ -87,12 +101,10 @@ SWITCHES = [
     nmos("xvc",           1,    0.13, 1, "vc",     "enb",  "vss"),
     nmos("xnbs",          1,    0.13, 1, "ibias",  "en",   "ob"),
     nmos("xfb",           2,    0.13, 1, "fb",     "en",   "vss"),
-    nmos("xmrb",          2.19, 0.13, 1, "b",      "d",    "fb"),
     nmos("xf1",           2,    0.13, 1, "f1",     "en",   "vss"),
     ptap(),
     nmos("xstart.xinvn2", 0.3,  0.13, 1, "senb",   "en",   "sninvn"),
     nmos("xstart.xinvn1", 0.3,  0.13, 1, "sninvn", "en",   "vss"),
-    nmos("xsense",        1,    0.5,  1, "s",      "c",    "vss"),
     nmos("xsbn",          0.3,  0.13, 1, "sb",     "s",    "vss"),
     nmos("xhold",         2,    1,    1, "vss",    "sb",   "vss"),
     ptap(),
@@ -102,6 +114,11 @@ SWITCHES = [
     nmos("xab1",          0.15, 2,    1, "b",      "s",    "ab1"),
     nmos("xab3",          0.15, 0.13, 1, "ab1",    "s",    "ab"),
     nmos("xab2",          0.3,  0.13, 1, "ab",     "en",   "vss"),
+    ptap(),
+]
+
+PARK = [
+    nmos("xpark", 20, 1, 4, "park", "park", "vss"),
     ptap(),
 ]
 
@@ -134,48 +151,64 @@ ARM = [
 # Cascodes: ABCD DCBA with a well tie at the centre, two fingers a unit, drain in the middle.
 # The charge-source cascode sits at the centre, which keeps its drain o3 short.
 CASCODES = [
-    ntap(), pdummy(6, 2),
-    pmos("xmc1", 12, 2, 2, "a",  "b", "s1"),
-    pmos("xmc2", 12, 2, 2, "c",  "b", "s2"),
-    pmos("xmc4", 12, 2, 2, "e",  "b", "s4"),
-    pmos("xmc3", 12, 2, 2, "o3", "b", "s3"),
+    ntap(), pdummy(4.5, 2),
+    pmos("xmc1", 9, 2, 2, "a",  "b", "s1"),
+    pmos("xmc2", 9, 2, 2, "c",  "b", "s2"),
+    pmos("xmc4", 9, 2, 2, "e",  "b", "s4"),
+    pmos("xmc3", 9, 2, 2, "o3", "b", "s3"),
     ntap(),
-    pmos("xmc3", 12, 2, 2, "o3", "b", "s3"),
-    pmos("xmc4", 12, 2, 2, "e",  "b", "s4"),
-    pmos("xmc2", 12, 2, 2, "c",  "b", "s2"),
-    pmos("xmc1", 12, 2, 2, "a",  "b", "s1"),
-    pdummy(6, 2), ntap(),
+    pmos("xmc3", 9, 2, 2, "o3", "b", "s3"),
+    pmos("xmc4", 9, 2, 2, "e",  "b", "s4"),
+    pmos("xmc2", 9, 2, 2, "c",  "b", "s2"),
+    pmos("xmc1", 9, 2, 2, "a",  "b", "s1"),
+    pdummy(4.5, 2), ntap(),
 ]
 
 # Mirror: ABCD E DCBA, with the bias device mpb at the centre
 MIRROR = [
-    ntap(), pdummy(6, 2),
-    pmos("xmp1", 12, 2, 2, "s1", "a", "vdd"),
-    pmos("xmp2", 12, 2, 2, "s2", "a", "vdd"),
-    pmos("xmp3", 12, 2, 2, "s3", "a", "vdd"),
-    pmos("xmp4", 12, 2, 2, "s4", "a", "vdd"),
+    ntap(), pdummy(4.5, 2),
+    pmos("xmp1", 9,   2, 2, "s1", "a", "vdd"),
+    pmos("xmp2", 9,   2, 2, "s2", "a", "vdd"),
+    pmos("xmp3", 9,   2, 2, "s3", "a", "vdd"),
+    pmos("xmp4", 9,   2, 2, "s4", "a", "vdd"),
     ntap(),
-    pmos("xmpb", 6,  2, 1, "b",  "b", "vdd"),
+    pmos("xmpb", 4.5, 2, 1, "b",  "b", "vdd"),
     ntap(),
-    pmos("xmp4", 12, 2, 2, "s4", "a", "vdd"),
-    pmos("xmp3", 12, 2, 2, "s3", "a", "vdd"),
-    pmos("xmp2", 12, 2, 2, "s2", "a", "vdd"),
-    pmos("xmp1", 12, 2, 2, "s1", "a", "vdd"),
-    pdummy(6, 2), ntap(),
+    pmos("xmp4", 9,   2, 2, "s4", "a", "vdd"),
+    pmos("xmp3", 9,   2, 2, "s3", "a", "vdd"),
+    pmos("xmp2", 9,   2, 2, "s2", "a", "vdd"),
+    pmos("xmp1", 9,   2, 2, "s1", "a", "vdd"),
+    pdummy(4.5, 2), ntap(),
 ]
 
 # A row holds groups of entries, each with its n-well (None for NMOS).
 # Groups that name the same well share one NWell shape.
 ROWS = [
-    [(PAIR,     None)],
-    [(SINKS,    None)],
-    [(SWITCHES, None)],
+    [(PAIR,     None), (LOOP, None)],
+    [(SINKS,    None), (SENSE, None)],
+    [(SWITCHES, None), (PARK, None)],
     [(LOGIC,    "logic"), (ARM, "arm")],
     [(CASCODES, "mirror")],
     [(MIRROR,   "mirror")],
 ]
 
+# Degeneration string under M1, drawn as the bottom row: unbent rppd strips
+# lying side by side, a dummy at each end.
+# Entry: name, net at the left head, net at the right head.
+STRING = [
+    ("dummy", "vss", "vss"),
+    ("xr1",   "r1",  "r2"),
+    ("xr2",   "r3",  "r2"),
+    ("xr3",   "r3",  "r4"),
+    ("xr4",   "f1",  "r4"),
+    ("dummy", "vss", "vss"),
+]
+
 PORTS = ["vdd", "vss", "en", "chg", "chgb", "vc", "ibias"]
+
+# The start-up latch nodes get a supply track between them wherever they
+# share a channel, so that little capacitance couples the two latch sides.
+LATCH = ("s", "sb")
 
 # ----------------------------------------------------------------------------
 # Layers and pitches
@@ -192,6 +225,8 @@ TRACK_CLEAR  = 0.8    # from the devices to the first track
 ROW_GAP      = 1.0
 GUARD_SPACE  = 1.8    # under an NMOS row, for its substrate guard strip
 GUARD_HEIGHT = 0.6
+STRIP_PITCH  = 1.36   # pSD and EXTBlock of neighbouring strips abut
+STRIP_CLEAR  = 1.0    # from a tie strip to the rppd bodies
 SPINE_PITCH  = 0.7
 SPINE_WIDTH  = 0.3
 SPINE_START  = -3.0
@@ -199,6 +234,9 @@ STUB_WIDTH   = 0.16
 VIA_SIZE     = 0.19
 VIA_PAD      = 0.29
 WELL_MARGIN  = 0.4
+
+# Device names go into the GDS as an instance property under this key
+NAME_KEY = 1
 
 
 def grid(value):
@@ -241,39 +279,46 @@ def shapes_of(cell, layer):
 
 
 def pcell(model, w, l, ng):
-    if model in ("ptap1", "ntap1"):
+    if model in ("ptap1", "ntap1", "rppd"):
         params = {"w": f"{w:g}u", "l": f"{l:g}u"}
     else:
         params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
     return layout.create_cell(model, "SG13_dev", params)
 
 
+def instance(cell, trans, name):
+    placed = top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    placed.set_property(NAME_KEY, name)
+
+
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 # A pin: net, "sd" or "gate", x, y where its stub starts (row coordinates).
+# Every device is centred on its row's axis, so units of unequal W
+# still share a centroid in y.
 # Each PCell is made before the next, because the kit's PyCells are not
 # safe to run in parallel.
 def place(entry, well, x, pins, parts):
-    _, model, w, l, ng, drain, gate, source = entry
+    name, model, w, l, ng, drain, gate, source = entry
     cell = pcell(model, w, l, ng)
     activ = db.DBox()
     for shape in shapes_of(cell, ACTIV):
         activ += shape
-    origin = x - activ.left
-    parts.append((cell, origin, well))
+    origin = db.DVector(x - activ.left, -activ.center().y)
+    parts.append((cell, origin, well, name))
 
     columns = [column for column in shapes_of(cell, METAL1) if column.width() < 0.5]
     if model in ("ptap1", "ntap1"):
         columns = [max(shapes_of(cell, METAL1), key=lambda shape: shape.height())]
     for index, column in enumerate(sorted(columns, key=lambda shape: shape.left)):
         net = drain if index % 2 else source
-        pins.append((net, "sd", origin + column.center().x, column.top))
+        pins.append((net, "sd", origin.x + column.center().x, origin.y + column.top))
 
-    fingers = shapes_of(cell, GATPOLY)
+    fingers = [finger.moved(origin) for finger in shapes_of(cell, GATPOLY)]
     if fingers:
-        pins.append((gate, "gate", origin, fingers))
-    return origin + activ.right + DEVICE_GAP
+        pins.append((gate, "gate", 0.0, fingers))
+    return origin.x + activ.right + DEVICE_GAP
 
 
 placed = []
@@ -294,12 +339,12 @@ for groups in ROWS:
 BAR_HEIGHT = 0.36
 
 
-def gate_bar(origin, base, fingers):
+def gate_bar(base, fingers):
     first, last = fingers[0], fingers[-1]
     bottom = base + first.bottom
-    cx = origin + first.center().x
-    box(GATPOLY, min(origin + first.left, cx - 0.15), bottom - BAR_HEIGHT,
-        max(origin + last.right, cx + 0.15), bottom)
+    cx = first.center().x
+    box(GATPOLY, min(first.left, cx - 0.15), bottom - BAR_HEIGHT,
+        max(last.right, cx + 0.15), bottom)
     square(CONT, cx, bottom - 0.20, 0.16)
     square(METAL1, cx, bottom - 0.20, 0.26)
     return cx, bottom - 0.20 - base
@@ -309,15 +354,22 @@ def gate_bar(origin, base, fingers):
 # Tracks and rows
 # ----------------------------------------------------------------------------
 # Each row has Metal2 tracks below it for gates and above it for sources and
-# drains, one per net, in order of first use.
-def ordered(nets):
-    return list(dict.fromkeys(nets))
+# drains, one per net, in order of first use. In a channel that holds both
+# latch nodes, s comes first, the row's supply next and sb last, and the
+# supply track runs the full row as a shield.
+def ordered(nets, supply):
+    nets = list(dict.fromkeys(nets))
+    if all(net in nets for net in LATCH):
+        rest = [net for net in nets if net not in LATCH and net != supply]
+        nets = [LATCH[0], supply] + rest + [LATCH[1]]
+    return nets
 
 
 rows = []
 for parts, pins, nmos_row in placed:
-    gate_nets = ordered(net for net, kind, _, _ in pins if kind == "gate")
-    sd_nets = ordered(net for net, kind, _, _ in pins if kind == "sd")
+    supply = "vss" if nmos_row else "vdd"
+    gate_nets = ordered((net for net, kind, _, _ in pins if kind == "gate"), supply)
+    sd_nets = ordered((net for net, kind, _, _ in pins if kind == "sd"), supply)
     device_top = max(y for _, kind, _, y in pins if kind == "sd")
     bar_bottom = min(fingers[0].bottom for _, kind, _, fingers in pins if kind == "gate") - BAR_HEIGHT
     gate_tracks = {net: bar_bottom - TRACK_CLEAR - k * TRACK_PITCH for k, net in enumerate(gate_nets)}
@@ -329,8 +381,36 @@ for parts, pins, nmos_row in placed:
         guard = bottom + (GUARD_SPACE - GUARD_HEIGHT) / 2
     height = max(sd_tracks.values()) + TRACK_PITCH
     width = max(x for _, kind, x, _ in pins if kind == "sd") + 1.0
-    rows.append(dict(parts=parts, pins=pins, gate=gate_tracks, sd=sd_tracks,
+    shields = [(supply, tracks[supply]) for tracks in (gate_tracks, sd_tracks) if set(LATCH) <= set(tracks)]
+    rows.append(dict(parts=parts, pins=pins, gate=gate_tracks, sd=sd_tracks, shields=shields,
                      bottom=bottom, height=height, guard=guard, width=width))
+
+# ----------------------------------------------------------------------------
+# Degeneration string
+# ----------------------------------------------------------------------------
+# The strips lie between two substrate tie strips, which also tie the rppd
+# bodies to vss. Heads of neighbouring strips on one net are joined on
+# Metal1. A left head whose net is used elsewhere gets a Metal2 track, so
+# the spine reaches it, and the left heads count as one channel.
+def string_row():
+    cell = pcell("rppd", 1, 120, 0)
+    turned = cell.dbbox().transformed(db.DTrans.R90)
+    heads = sorted((shape.transformed(db.DTrans.R90) for shape in shapes_of(cell, METAL1)),
+                   key=lambda head: head.left)
+    strips, y = [], GUARD_HEIGHT + STRIP_CLEAR
+    for name, left_net, right_net in STRING:
+        origin = db.DVector(-turned.left, y - turned.bottom)
+        strips.append((name, origin, left_net, right_net))
+        y += STRIP_PITCH
+    length = turned.width()
+    top_tie = y - STRIP_PITCH + turned.height() + STRIP_CLEAR
+    return dict(cell=cell, heads=heads, strips=strips, length=length, top_tie=top_tie,
+                bottom=0.0, height=top_tie + GUARD_HEIGHT, gate={},
+                sd=dict.fromkeys(net for _, net, _ in STRING))
+
+
+string = string_row()
+rows.insert(0, string)
 
 y = 0.0
 for row in rows:
@@ -341,12 +421,14 @@ for row in rows:
 # Spine
 # ----------------------------------------------------------------------------
 # A net with tracks in more than one channel, and every port, gets a Metal3
-# line on the left that joins its tracks.
+# line on the left that joins its tracks. Node s takes the innermost line,
+# with vdd beside it and sb further out.
 track_count = {}
 for row in rows:
     for net in list(row["gate"]) + list(row["sd"]):
         track_count[net] = track_count.get(net, 0) + 1
 spine_nets = PORTS + sorted(net for net, count in track_count.items() if count > 1 and net not in PORTS)
+spine_nets.insert(0, spine_nets.pop(spine_nets.index(LATCH[0])))
 spine_x = {net: SPINE_START - k * SPINE_PITCH for k, net in enumerate(spine_nets)}
 
 # ----------------------------------------------------------------------------
@@ -354,16 +436,29 @@ spine_x = {net: SPINE_START - k * SPINE_PITCH for k, net in enumerate(spine_nets
 # ----------------------------------------------------------------------------
 wells = {}
 track_ends = {}
-for row in rows:
+
+
+# Substrate tie strip from x = 0, joined to vss at its left end
+def tie_strip(y, width):
+    strip = pcell("ptap1", grid(width), GUARD_HEIGHT, 0)
+    top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(0, y)))
+    track = y + GUARD_HEIGHT / 2
+    via1(0.5, track)
+    track_ends[("vss", track)] = (0.5,)
+    return track
+
+
+# Device rows
+for row in rows[1:]:
     base = row["y"]
-    for cell, origin, well in row["parts"]:
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin, base)))
+    for cell, origin, well, name in row["parts"]:
+        instance(cell, db.DTrans(origin + db.DVector(0, base)), name)
         if well is not None:
-            wells[well] = wells.get(well, db.DBox()) + cell.dbbox().moved(origin, base)
+            wells[well] = wells.get(well, db.DBox()) + cell.dbbox().moved(origin + db.DVector(0, base))
 
     for net, kind, x, start in row["pins"]:
         if kind == "gate":
-            x, pad = gate_bar(x, base, start)
+            x, pad = gate_bar(base, start)
             track = base + row["gate"][net]
             box(METAL1, x - STUB_WIDTH / 2, base + pad, x + STUB_WIDTH / 2, track)
         else:
@@ -373,13 +468,33 @@ for row in rows:
         key = (net, track)
         track_ends[key] = track_ends.get(key, ()) + (x,)
 
-    # Substrate guard strip under every NMOS row, tied to vss at its left end
+    for net, track in row["shields"]:
+        key = (net, base + track)
+        track_ends[key] = track_ends.get(key, ()) + (row["width"],)
+
+    # Substrate guard strip under every NMOS row
     if row["guard"] is not None:
-        strip = pcell("ptap1", grid(row["width"]), GUARD_HEIGHT, 0)
-        top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(0, base + row["guard"])))
-        track = base + row["guard"] + GUARD_HEIGHT / 2
-        via1(0.5, track)
-        track_ends[("vss", track)] = (0.5,)
+        tie_strip(base + row["guard"], row["width"])
+
+# Degeneration string, strips and ties
+base = string["y"]
+ties = [tie_strip(base, string["length"]), tie_strip(base + string["top_tie"], string["length"])]
+reach = {}
+for name, origin, left_net, right_net in string["strips"]:
+    shift = origin + db.DVector(0, base)
+    instance(string["cell"], db.DTrans(db.DTrans.R90, shift), name)
+    for side, head, net in zip(("left", "right"), string["heads"], (left_net, right_net)):
+        head = head.moved(shift)
+        x, y = head.center().x, head.center().y
+        if net == "vss":
+            tie = min(ties, key=lambda track: abs(track - y))
+            box(METAL1, x - 0.13, y, x + 0.13, tie)
+        elif (side, net) in reach:
+            box(METAL1, head.left, reach[(side, net)], head.right, head.bottom)
+        elif side == "left" and track_count[net] > 1:
+            via1(x, y)
+            track_ends[(net, y)] = (x,)
+        reach[(side, net)] = head.top
 
 for name, extent in wells.items():
     box(NWELL, extent.left - WELL_MARGIN, extent.bottom - WELL_MARGIN,

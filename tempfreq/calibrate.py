@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from .trim import calibration_error, fit_curvature_minimax
+from .trim import LAWS, calibration_error, fit_curvature_minimax
 
 
 def read_corners(path):
@@ -34,6 +34,7 @@ def main(argv=None):
     parser.add_argument("--note", required=True, help="origin of the data, kept in the file")
     parser.add_argument("--only", default="", help="comma-separated corners that the fit uses (default: all)")
     parser.add_argument("--constant", action="store_true", help="fit c0 alone, with c1 = 0")
+    parser.add_argument("--law", choices=LAWS, default="log", help="x = ln(code), or x = code over the trim span")
     args = parser.parse_args(argv)
 
     corners = read_corners(args.data)
@@ -42,14 +43,15 @@ def main(argv=None):
     if missing:
         raise ValueError(f"{args.data}: no corner {', '.join(missing)}")
     used = [corners[name] for name in chosen]
-    c0, c1 = fit_curvature_minimax(used, args.bits, slope_term=not args.constant)
+    c0, c1 = fit_curvature_minimax(used, args.bits, slope_term=not args.constant, law=args.law)
     record = {
+        "law":         args.law,
         "c0":          float(c0),
         "c1":          float(c1),
         "fit":         ("minimax of the two-point trim error over the fitted corners"
                         + (", constant curvature" if args.constant else "")),
         "fitted":      chosen,
-        "worst_c":     round(calibration_error(used, c0, c1, args.bits), 3),
+        "worst_c":     round(calibration_error(used, c0, c1, args.bits, args.law), 3),
         "window_bits": args.bits,
         "corners":     sorted(corners),
         "note":        args.note,

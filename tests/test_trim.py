@@ -13,9 +13,13 @@ from tempfreq.trim import (TEMPERATURES, calibration_error, fit_curvature, fit_c
 A, B, C = 589.3, -80.0, 1.0
 
 
+def law_code(t, a=A, b=B, c=C):
+    """Unquantised code of the law at t, from the root on the falling branch."""
+    return math.exp((-b - math.sqrt(b * b - 4 * c * (a - t))) / (2 * c))
+
+
 def law_codes(a=A, b=B, c=C):
-    """Unquantised codes of the law, from the root on the falling branch."""
-    return [math.exp((-b - math.sqrt(b * b - 4 * c * (a - t))) / (2 * c)) for t in TEMPERATURES]
+    return [law_code(t, a, b, c) for t in TEMPERATURES]
 
 
 def test_trim_recovers_law():
@@ -25,9 +29,20 @@ def test_trim_recovers_law():
 
 
 def test_trim_error_grows_with_wrong_curvature():
+    # A curvature off by e leaves e (x - x1)(x - x2), here largest at 50 C
     codes = law_codes()
-    assert trim_error(codes, codes, C + 0.5) > 0.5
-    assert trim_error(codes, codes, C - 0.5) > 0.5
+    assert trim_error(codes, codes, C + 0.5) == pytest.approx(0.7992, rel=1e-3)
+    assert trim_error(codes, codes, C - 0.5) == pytest.approx(0.7992, rel=1e-3)
+
+
+@pytest.mark.parametrize("end, expected", [(0, 1.7713), (6, 1.5116)])
+def test_trim_takes_the_end_codes(end, expected):
+    # One end's code is the law's code 2 C higher. The trim passes through it
+    # and tilts the line, so the error is largest at the neighbouring point. A
+    # trim at -20 or 85 C in place of an end gives 1.44 to 2 C.
+    codes = law_codes()
+    codes[end] = law_code(TEMPERATURES[end] + 2)
+    assert trim_error(codes, codes, C) == pytest.approx(expected, rel=1e-3)
 
 
 def test_curvature_follows_slope():

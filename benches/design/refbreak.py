@@ -19,8 +19,10 @@ netlist = (root / "circuits" / "tf_ref.spice").read_text()
 opened = netlist.replace("xmc2    c     b     s2", "xmc2    ret   b     s2")
 if opened == netlist:
     sys.exit("refbreak: the M2-side cascode line was not found in tf_ref.spice")
-opened = opened.replace(".subckt tf_ref vdd vss en chg chgb vc ibias a b c d",
-                        ".subckt tf_ref_open vdd vss en chg chgb vc ibias a b c d ret")
+header = ".subckt tf_ref vdd vss en chg chgb vc ibias a b c d e"
+if header not in opened:
+    sys.exit("refbreak: the subcircuit line of tf_ref.spice has other ports")
+opened = opened.replace(header, ".subckt tf_ref_open vdd vss en chg chgb vc ibias a b c d e ret")
 build.mkdir(parents=True, exist_ok=True)
 (build / "tf_ref_open.spice").write_text(opened)
 
@@ -32,7 +34,7 @@ vchg    chg     0       {{vdd}}
 vchgb   chgb    0       0
 vvc     vc      0       0.225
 xload   ibias ibias vdd vdd  sg13_lv_pmos w=4u l=1u ng=2
-xref    vdd 0 en chg chgb vc ibias a b c d ret   tf_ref_open
+xref    vdd 0 en chg chgb vc ibias a b c d e ret   tf_ref_open
 * The returned current flows into a follower of c, so the cascode sees the
 * drain voltage it has in the closed loop.
 eret    ret     0       c       0       1

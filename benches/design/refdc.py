@@ -19,11 +19,17 @@ CORNERS = (("tt", "1.2"), ("ss", "1.08"), ("ff", "1.32"),
            ("ss", "1.32"), ("ff", "1.08"), ("tt", "1.08"))
 TEMPERATURES = range(-40, 126, 5)
 
-# Devices that must stay saturated, with the block that holds them
+# Devices that must stay saturated, with the block that holds them. The
+# diodes are listed apart: their VDS is their VGS, and in weak inversion that
+# falls below the model's saturation voltage while the current is still set
+# by the gate.
 SATURATED = {
     "xref": ("mp1", "mc1", "mp2", "mc2", "mp3", "mc3", "mp4", "mc4", "mpb", "mrb",
-             "m1", "m1b", "m2", "mr", "ne", "ns", "nb", "park"),
+             "m1", "m1b", "ns", "nb", "m2", "mr", "ne", "park"),
 }
+DIODES = ("m2", "mr", "ne", "park")
+MARGIN = 0.030
+INJECT = 10e-9
 
 # Four cores: charging and discharging with vc held at each threshold
 HOLDS = (("ch15", 1, 0.15), ("ch30", 1, 0.30), ("dis15", 0, 0.15), ("dis30", 0, 0.30))
@@ -51,7 +57,7 @@ def node(core, name):
     ports = {"vss": "0", "vdd": "vdd", "en": "en", "vc": f"vc{core}", "ibias": f"ib{core}"}
     if name in ports:
         return ports[name]
-    if name in ("a", "b", "c", "d"):
+    if name in ("a", "b", "c", "d", "e"):
         return f"xcore{core}.{name}"
     return f"xcore{core}.xref.{name}"
 
@@ -69,6 +75,7 @@ def deck_text():
                   f"vvc{core}    vc{core}  0  {level}",
                   f"vib{core}    vdd  vibd{core}  0",
                   f"xload{core}  ib{core} ib{core} vibd{core} vibd{core}  sg13_lv_pmos w=4u l=1u ng=2"]
+    lines.append("iinj    0       xcore0.c  0")
 
     names = ["i_ua", "vloop", "gain", "c_v"] + [label for label, _, _ in HOLDS] + \
             [f"ib_{label}" for label, _, _ in HOLDS] + list(SATURATED["xref"])
@@ -84,12 +91,7 @@ def deck_text():
     control += [
         f"  let i_ua = {probe.format('m1b', 'ids')}*1e6",
         f"  let vloop = {probe.format('m2', 'vth')} + {probe.format('mr', 'vth')} - {probe.format('m1b', 'vth')}",
-        f"  let gmu = {probe.format('m1', 'gm')}",
-        f"  let gbu = {probe.format('m1', 'gmb')} + {probe.format('m1', 'gds')}",
-        f"  let gml = {probe.format('m1b', 'gm')}",
-        f"  let gdl = {probe.format('m1b', 'gds')}",
-        "  let gm1 = gml + gdl*(gmu - gml)/(gdl + gmu + gbu)",
-        f"  let gain = gm1*(1/{probe.format('m2', 'gm')} + 1/{probe.format('mr', 'gm')})",
+        "  let gain = 0",
         "  let c_v = v(xcore0.c)"]
     for core, (label, _, _) in enumerate(HOLDS):
         control += [f"  let {label} = abs(i(vvc{core}))*1e6",
@@ -108,7 +110,16 @@ def deck_text():
         for term in terms[1:]:
             control += [f"  let other = {term}", f"  if other < {name}", f"    let {name} = other", "  end"]
 
+    # Loop gain: a small current into c returns as X times more output
+    # current, and the return ratio is X / (1 + X), as in the refloop bench.
     control += [f"  echo \"row $&t {' '.join('$&' + name for name in names)}\"",
+                f"  set before = \"$&{HOLDS[0][0]}\"",
+                f"  alter iinj dc={INJECT}",
+                "  op",
+                f"  let x = (abs(i(vvc0))*1e6 - $before)/{INJECT * 1e6}",
+                "  let gain = x/(1 + x)",
+                "  echo \"gain $&t $&gain\"",
+                "  alter iinj dc=0",
                 "  let t = t + 5",
                 "end",
                 ".endc",
@@ -130,8 +141,15 @@ def run(corner, deck):
     rows = re.findall(r"^row (.*)$", log, re.MULTILINE)
     if not header or len(rows) != len(TEMPERATURES):
         raise RuntimeError(f"refdc at {process} {vdd} V: {len(rows)} rows in {log}")
+    gains = dict(re.findall(r"^gain (\S+) (\S+)$", log, re.MULTILINE))
     names = header.group(1).split()
-    return [dict(zip(names, map(float, row.split()))) for row in rows]
+    table = [dict(zip(names, map(float, row.split()))) for row in rows]
+    for row in table:
+        key = next((k for k in gains if float(k) == row["temp"]), None)
+        if key is None:
+            raise RuntimeError(f"refdc at {process} {vdd} V: no loop gain at {row['temp']:g} C in {log}")
+        row["gain"] = float(gains[key])
+    return table
 
 
 def summary(corner, rows, out):
@@ -152,8 +170,11 @@ def summary(corner, rows, out):
     for label, values in ratios.items():
         out.write(f"  {label:<18} {min(values):.4f} to {max(values):.4f}\n")
 
-    margins = "  ".join(f"{name} {worst(name)[name]:+.3f}@{worst(name)['temp']:g}" for name in SATURATED["xref"])
-    out.write(f"  margins  {margins}\n")
+    for label, names in (("margins", [n for n in SATURATED["xref"] if n not in DIODES]), ("diodes ", DIODES)):
+        text = "  ".join(f"{name} {worst(name)[name]:+.3f}@{worst(name)['temp']:g}" for name in names)
+        out.write(f"  {label}  {text}\n")
+    short = [name for name in SATURATED["xref"] if name not in DIODES and worst(name)[name] < MARGIN]
+    out.write(f"  under {MARGIN * 1000:.0f} mV  {' '.join(short) if short else 'none'}\n")
 
 
 def main():

@@ -3,16 +3,19 @@
 tempfreq-monitor is a frequency-output on-die temperature sensor hard macro in
 IHP SG13G2 for the laser-driver and TIA monitors of an optical-link
 transceiver. A self-biased beta-multiplier reference, whose resistor is a
-diode-connected NMOS, gives a current that falls steeply with temperature.
+diode-connected NMOS, gives a current that falls with temperature, about 2.4
+times from -40 C to 125 C. An rppd string under the pair's input device
+limits the current at the cold end, so the reference fits 1.08 V there.
 Copies of that current charge and discharge a MIM capacitor between 0.15 V and
 0.30 V, and a PMOS-input comparator switches the threshold and the current, so
 the output is a square wave near 2 MHz (fast speed) or 0.5 MHz (slow speed) at
 27 C. A SystemVerilog counter turns the frequency into a code over a window
 of 2^10 to 2^19 cycles of a 50 MHz clock, and temperature is recovered
 off-chip by a two-point trim. An event-free Verilog-A model, whose terms come
-from block runs, stands in for the macro in long logic simulations. A restartable static start-up brings the
-reference up at every enable, after every power-down and after a supply ramp,
-and draws nothing once the reference runs.
+from block runs, stands in for the macro in long logic simulations. A
+restartable static start-up, which senses a copy of the reference current,
+brings the reference up at every enable, after every power-down and after a
+supply ramp, and draws nothing once the reference runs.
 
 ```
     vref ──> [ tf_div ] ──vh,vl──> [ tf_comp ] ──> out
@@ -30,9 +33,9 @@ the macro simulates its extracted netlist.
 
 | Block | File | Function |
 |---|---|---|
-| tf_core | circuits/tf_core.spice, layout/tf_core.py | tf_ref and tf_startup, drawn with common-centroid mirror and pair, dummies and ties |
-| tf_ref | circuits/tf_ref.spice | beta multiplier, cascoded PMOS mirrors, charge source, discharge sink, comparator bias, power-down clamps |
-| tf_startup | circuits/tf_startup.spice | restartable static start-up (half latch sensing c) |
+| tf_core | circuits/tf_core.spice, layout/tf_core.py | tf_ref and tf_startup, drawn with common-centroid mirror, pair, MR and sinks, dummies and ties |
+| tf_ref | circuits/tf_ref.spice | beta multiplier with an rppd string under M1, cascoded PMOS mirrors, charge source, discharge sink, comparator bias, power-down clamps |
+| tf_startup | circuits/tf_startup.spice | restartable static start-up (half latch sensing a copy of the sink diode's current) |
 | tf_div | circuits/tf_div.spice | rppd ladder, vh = 0.30 V and vl = 0.15 V from vref, ground switch |
 | tf_cap | circuits/tf_cap.spice | 16 cap_cmim units, 12 behind the range switch |
 | tf_comp | circuits/tf_comp.spice | PMOS-input two-stage comparator, threshold switch, output buffer |
@@ -63,7 +66,7 @@ corners and temperatures of its row; the corners are tt at 1.20 V, ss at
 | start_enable | at most 20 us | 2.58 us | fast, 125 C | met |
 | start_restart | at most 20 us | 2.58 us | fast, 125 C | met |
 | start_ramp | at most 20 us | 9.15 us | fast, 125 C | met |
-| start_mismatch | 1 in 100 samples | 1 in all 200 | slow, -40 and 125 C | met |
+| start_mismatch | none of 100 samples fails to start or restart | 1 in all 200 | slow, -40 and 125 C | met |
 | ref_loop_gain | at most 0.8 | 0.652 | fast, 125 C | met |
 | idd_on | at most 40 uA | 29.1 uA | typical, 27 C | met |
 | idd_pd | at most 250 nA | 123 nA | fast, 125 C | met |
