@@ -125,7 +125,7 @@ the 50 MHz sampling; the sensor's range is 0.28 to 3.9 MHz (section 4). The
 2^19 window saturates only with sens at half the clock.
 
 The counter passes the kit's stock OpenROAD flow (``make flow``, one script
-in flow/) with the figures below, from the sign-off run of commit 1fb26e0.
+in flow/) with the figures below, from the sign-off run of commit dafbc8d.
 Timing is read from the routed design with its parasitics, one Liberty
 corner at a time, with a derate of 0.95 early and 1.05 late.
 
@@ -152,15 +152,15 @@ the 20 ns clock.
 4 Characteristics
 =================
 
-The figures below come from the sign-off run of commit 1fb26e0 (``make
-test``, which runs ``signoff run signoff/tempfreq.toml``). In every row the
-core is the netlist extracted from its layout; the divider, capacitor and
-comparator are schematics with estimated wire loads, and the counter is the
-RTL in Icarus. The corners are typical (tt, 1.20 V, typical passives), slow
-(ss, 1.08 V, wcs passives) and fast (ff, 1.32 V, bcs passives). A row with
-its own temperatures gives the worst over them at each corner; the others
-run the typical corner at 27 C, the slow one at -40 C and the fast one at
-125 C.
+The figures below come from the sign-off run of a clean-clone ``.ci/run`` on
+commit dafbc8d (``make test``, which runs ``signoff run
+signoff/tempfreq.toml``). In every row the core is the netlist extracted from
+its layout; the divider, capacitor and comparator are schematics with
+estimated wire loads, and the counter is the RTL in Icarus. The corners are
+typical (tt, 1.20 V, typical passives), slow (ss, 1.08 V, wcs passives) and
+fast (ff, 1.32 V, bcs passives). A row with its own temperatures gives the
+worst over them at each corner; the others run the typical corner at 27 C,
+the slow one at -40 C and the fast one at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -173,87 +173,93 @@ run the typical corner at 27 C, the slow one at -40 C and the fast one at
      - Limit
    * - Output frequency, fast speed
      - 27 C
-     - 1.937 MHz
+     - 1.885 MHz
      - --
      - --
      - 1.8 to 2.2 MHz
    * - Output frequency, slow speed
      - 27 C
-     - 0.524 MHz
+     - 0.518 MHz
      - --
      - --
      - 0.45 to 0.55 MHz
    * - Output frequency, fast speed (MHz)
      - -40, 27 and 125 C
-     - 0.465 to 3.871
-     - 0.672 to 3.507
-     - 0.276 to 3.688
+     - 1.036 to 2.388
+     - 1.293 to 2.344
+     - 0.720 to 2.418
      - 0.2 to 12 MHz
    * - Fast-to-slow ratio
      - seven temperatures
-     - 3.665 to 3.739
-     - 3.671 to 3.742
-     - 3.655 to 3.718
+     - 3.639 to 3.655
+     - 3.655 to 3.664
+     - 3.610 to 3.636
      - 3.6 to 4.4
    * - Frequency shift, 1.08 to 1.32 V
      - 27 C
-     - 0.11 %
-     - 1.09 %
-     - 0.28 %
+     - 0.70 %
+     - 0.31 %
+     - 0.96 %
      - at most 2 %
    * - Frequency shift, 1.08 to 1.32 V (own row)
      - -40 and 125 C
-     - 1.82 %
-     - 11.21 %
-     - 0.27 %
-     - at most 2 %, missed
+     - 0.69 %
+     - 0.57 %
+     - 0.88 %
+     - at most 2 %
    * - First full period after enable
      - -40, 27 and 125 C
-     - 2.23 us
-     - 2.00 us
-     - 2.58 us
+     - 0.72 us
+     - 0.99 us
+     - 0.31 us
      - at most 20 us
    * - First full period after restart
      - -40, 27 and 125 C
-     - 2.23 us
-     - 2.00 us
-     - 2.58 us
+     - 0.71 us
+     - 0.98 us
+     - 0.31 us
      - at most 20 us
    * - First full period after a supply ramp
      - -40, 27 and 125 C
-     - 9.03 us
-     - 3.04 us
-     - 9.15 us
+     - 1.07 us
+     - 2.66 us
+     - 2.68 us
      - at most 20 us
    * - Loop gain of the reference
      - -40, 27 and 125 C
-     - 0.559
-     - 0.473
-     - 0.652
+     - 0.393
+     - 0.283
+     - 0.536
      - at most 0.8
    * - Enabled supply current
      - 27 C
-     - 29.1 uA
+     - 27.6 uA
+     - --
+     - --
+     - at most 40 uA
+   * - Enabled supply current (own row)
+     - -40, 27 and 125 C
+     - 33.6 uA
      - --
      - --
      - at most 40 uA
    * - Power-down supply current
      - 125 C
-     - 39.1 nA
-     - 16.0 nA
-     - 122.6 nA
+     - 41.2 nA
+     - 18.7 nA
+     - 111.6 nA
      - at most 250 nA
    * - Error after two-point trim
      - seven temperatures
-     - 0.45 C
-     - 9.01 C
-     - 2.00 C
-     - at most 3 C, missed
+     - 0.38 C
+     - 0.71 C
+     - 1.29 C
+     - at most 3 C
    * - Model against transistors
      - seven temperatures
-     - 0.51 %
-     - 0.32 %
-     - 0.72 %
+     - 0.86 %
+     - 0.73 %
+     - 1.00 %
      - at most 3 %
    * - Code against counted edges
      - 2^10 window
@@ -265,17 +271,22 @@ run the typical corner at 27 C, the slow one at -40 C and the fast one at
 Two rows run on mismatch samples with fixed seeds. The reference started
 and restarted in every one of 200 samples at ss, 1.08 V, -40 and 125 C
 (start_mismatch, none of 100 samples may fail to start or restart). The fast
-speed at tt, 27 C has a sigma over mean of 8.95 % over 30 samples, against
+speed at tt, 27 C has a sigma over mean of 1.59 % over 30 samples, against
 the 1.5 % of the stretch row freq_sigma, which is missed.
+
+At the slow corner and -40 C the output frequency moves 0.24 % a degree
+(trim bench of the same run, -40 to -20 C), so the 0.57 % supply shift there
+is about 2.4 C of temperature for a part trimmed at another supply. The trim rows trim at the supply of use.
 
 5 Power-down current
 ====================
 
 In power-down every device with a terminal on vdd carries leakage only. The
 table below lists them at 125 C, where the leakage is largest, from ``make
-pdleak`` (schematic, a 4 us transient with en low, commit 1fb26e0). The
-supply current agrees with the idd row on the extracted core (122.6 nA at
-fast). Devices under 0.5 nA at every corner are summed in one line.
+pdleak`` (schematic, a 4 us transient with en low, on the circuits of commit
+dafbc8d). The supply current is close to the idd row on the extracted core
+(111.6 nA at fast). Devices under 0.5 nA at every corner are summed in one
+line.
 
 The devices that carry 1 nA or more at ff, 1.32 V are listed below.
 
@@ -289,48 +300,48 @@ The devices that carry 1 nA or more at ff, 1.32 V are listed below.
      - ss, 1.08 V (nA)
    * - xcore.xstart.xra1
      - tf_startup
-     - 45.45
-     - 12.68
-     - 2.98
+     - 33.52
+     - 16.22
+     - 7.51
    * - xcore.xref.xsnd
      - tf_ref
      - 14.93
      - 2.49
+     - under 0.5
+   * - xcore.xref.xpa1
+     - tf_ref
+     - 8.31
+     - 1.94
+     - under 0.5
+   * - xcore.xref.xpb1
+     - tf_ref
+     - 8.09
+     - 1.83
      - under 0.5
    * - xcomp.xtail
      - tf_comp
      - 7.01
      - 2.13
      - 0.68
-   * - xcore.xref.xpb1
-     - tf_ref
-     - 5.97
-     - 1.33
-     - under 0.5
    * - xcomp.xpdb
      - tf_comp
-     - 5.35
-     - 1.36
+     - 6.42
+     - 1.52
      - under 0.5
    * - xcore.xref.xmp4
      - tf_ref
-     - 4.01
-     - 1.21
+     - 3.08
+     - 0.93
      - under 0.5
    * - xcore.xref.xmp3
      - tf_ref
-     - 4.01
-     - 1.21
+     - 3.08
+     - 0.93
      - under 0.5
    * - xcore.xref.xmp2
      - tf_ref
-     - 4.01
-     - 1.21
-     - under 0.5
-   * - xcore.xref.xpa1
-     - tf_ref
-     - 3.84
-     - 0.91
+     - 3.08
+     - 0.93
      - under 0.5
    * - xcomp.xghp2
      - tf_comp
@@ -345,11 +356,6 @@ The devices that carry 1 nA or more at ff, 1.32 V are listed below.
    * - xcomp.xchgp1
      - tf_comp
      - 1.69
-     - under 0.5
-     - under 0.5
-   * - xcore.xstart.xkeep
-     - tf_startup
-     - 1.33
      - under 0.5
      - under 0.5
    * - xcomp.xpdo2
@@ -369,19 +375,19 @@ The devices that carry 1 nA or more at ff, 1.32 V are listed below.
      - under 0.5
    * - other channels at vdd
      -
-     - 1.98
-     - 2.37
-     - 2.17
+     - 2.97
+     - 2.49
+     - 2.35
    * - junctions and gates
      -
-     - 15.35
-     - 12.34
-     - 10.15
+     - 12.43
+     - 9.98
+     - 8.20
    * - supply current
      -
-     - 123.14
-     - 39.25
-     - 15.98
+     - 112.82
+     - 41.39
+     - 18.74
 
 The start-up's re-arm device xra1 pulls the latch node up in power-down, so
 every enable starts from the same state. It is the largest single share. The
@@ -402,13 +408,18 @@ copy's current beats the keeper, the latch flips, the keeper turns off, and
 the start-up draws no current. Power-down pulls the PMOS gates to vdd, the
 NMOS gates and vc to ground, opens every long device that would hold vdd,
 and re-arms the latch, so every enable starts from the same state.
-Capacitors on the latch arm it during a supply ramp with en high.
+Capacitors on the latch arm it during a supply ramp with en high when
+cold. At 125 C the latch does not arm during a ramp, and the reference
+leaves its zero state by leakage, within 0.3 us of the ramp's end in the
+schematic runs of the design notes, section 8.5.
 
-The curves below are the start bench's waveforms at the slowest corner (ff,
-1.32 V, 125 C, extracted core, sign-off run of commit 1fb26e0). The upper
+The curves below are the start bench's waveforms at the fast corner (ff,
+1.32 V, 125 C, extracted core, sign-off run of commit dafbc8d). The upper
 panel shows an enable, a power-down and a restart, the lower one a 5 us
-supply ramp with en high. The first full period ends 2.58 us after enable,
-2.58 us after the restart and 9.15 us after the end of the 5 us ramp.
+supply ramp with en high. The first full period ends 0.31 us after enable,
+0.31 us after the restart and 2.68 us after the end of the 5 us ramp. The
+output rises at enable, because vc starts below the lower threshold, so the
+first full period ends at its second rising edge.
 
 .. image:: img/startup.png
 
@@ -418,10 +429,10 @@ supply ramp with en high. The first full period ends 2.58 us after enable,
 Temperature is T = a + b x + c x^2 with x the code of the 2^16-cycle window
 (1.31 ms). The two trim points, -40 C and 125 C, fix a and b. The curvature
 is a constant over the span between the two trim codes, c = c0 / (x_low -
-x_high)^2, so it does not depend on the part's frequency scale. c0 = -26.29
+x_high)^2, so it does not depend on the part's frequency scale. c0 = -23.41
 in calibration/curvature.json is fitted by ``make calibration`` on runs of
 the macro with the extracted core at sf and fs, at 1.08, 1.20 and 1.32 V, by
-minimising the worst trim error over those six runs (0.84 C on them). No
+minimising the worst trim error over those six runs (0.66 C on them). No
 trim row runs at sf or fs. The trim bench forms each code with both floor
 and ceiling of f times the window and keeps the worse error.
 
@@ -435,7 +446,7 @@ its trim runs at the tested corners had shown a knee at the fast corner
 (design notes, section 8.4), and c0 was fitted again on new calibration runs.
 
 The curves below come from the trim bench of the sign-off run of commit
-1fb26e0 (extracted core). The frequencies at both speeds come from the ratio
+dafbc8d (extracted core). The frequencies at both speeds come from the ratio
 bench of the same run.
 
 .. image:: img/frequency.png
@@ -485,7 +496,7 @@ model bench (benches/model.py, ``make model``). Each is listed below.
 
 The model's defaults are the typical corner's terms. The bench prints the
 terms at -40 C and 125 C, listed below for the sign-off run of commit
-1fb26e0.
+dafbc8d.
 
 .. list-table::
    :header-rows: 1
@@ -498,19 +509,19 @@ terms at -40 C and 125 C, listed below for the sign-off run of commit
      - Fast, -40 C
      - Fast, 125 C
    * - Ic (uA)
-     - 4.489
-     - 0.5064
-     - 4.484
-     - 0.8161
-     - 3.849
-     - 0.2662
+     - 2.763
+     - 1.162
+     - 2.98
+     - 1.603
+     - 2.535
+     - 0.7175
    * - Id (uA)
-     - 4.144
-     - 0.505
-     - 4.087
-     - 0.7838
-     - 3.615
-     - 0.277
+     - 2.649
+     - 1.161
+     - 2.821
+     - 1.559
+     - 2.461
+     - 0.7509
    * - dV (mV)
      - 149.7
      - 149.7
@@ -521,50 +532,51 @@ terms at -40 C and 125 C, listed below for the sign-off run of commit
    * - C fast (pF)
      - 3.341
      - 3.343
-     - 3.67
+     - 3.670
      - 3.673
      - 3.011
-     - 3.012
+     - 3.013
    * - C slow (pF)
-     - 13.3
+     - 13.30
      - 13.31
      - 14.62
      - 14.63
      - 11.98
-     - 11.98
+     - 11.99
    * - td_up fast (ns)
-     - 17.76
-     - 122.4
-     - 17.6
-     - 77.07
-     - 20.45
-     - 232.2
+     - 33.7
+     - 75.9
+     - 30.5
+     - 54.5
+     - 37.9
+     - 121.6
    * - td_dn fast (ns)
-     - 9.145
-     - 40.77
-     - 11.62
-     - 33.5
-     - 8.893
-     - 47.56
+     - 12.1
+     - 20.8
+     - 14.4
+     - 18.9
+     - 11.3
+     - 24.6
    * - td_up slow (ns)
-     - 25.23
-     - 195.8
-     - 24.02
-     - 119.5
-     - 29.52
-     - 388.3
+     - 44.2
+     - 110.1
+     - 39.3
+     - 78.0
+     - 50.1
+     - 178.3
    * - td_dn slow (ns)
-     - 5.193
-     - 18.22
-     - 10.87
-     - 13.01
-     - 3.64
-     - 26.74
+     - 7.3
+     - 7.6
+     - 13.5
+     - 6.3
+     - 4.9
+     - 9.4
 
 The bench then runs the model and the whole macro on transistors (extracted
 core) at the seven temperatures at fast speed. The worst difference is
-0.51 % at typical (125 C), 0.32 % at slow (-40 C) and 0.72 % at fast (125 C), against the 3 % limit. The model's own frequency at 27 C is
-1.941 MHz at typical (own row, 1.8 to 2.2 MHz), so that a fault in a block
+0.86 % at typical (50 C), 0.73 % at slow (27 C) and 1.00 % at fast
+(125 C), against the 3 % limit. The model's own frequency at 27 C is
+1.901 MHz at typical (own row, 1.8 to 2.2 MHz), so that a fault in a block
 moves a figure of the model as well.
 
 9 Layout of the core
@@ -595,8 +607,8 @@ Every matched group shares its centroid, which tests/test_layout_centroid.py
 checks on the GDS. The start-up latch nodes s and sb run with the vdd track
 between them (0.84 fF of coupling in the extracted netlist, against 34.4 fF
 before). Every port is labelled on metal in the top cell. The core is
-@AREA@ um2. It passes DRC and LVS in its own configuration,
-signoff/tf_core.toml, whose refloop row gives a loop gain of @LOOP@ at ff,
+17,976 um2. It passes DRC and LVS in its own configuration,
+signoff/tf_core.toml, whose refloop row gives a loop gain of 0.536 at ff,
 125 C on the extracted netlist (SIGNOFF PASS, same run). A patch that swaps
 the drain nets of one mirror unit and the bias device fails lvs there.
 
@@ -611,123 +623,61 @@ Metal1, none on the others).
 10 Design runs
 ==============
 
-These runs are make targets outside CI, run once on the extracted core of
-commit a00cdd7 (netlist digest d13d41d1c1c6 of circuits/). Their tables are
-written to build/design/.
+These runs are make targets outside CI, on the extracted core.
 
-10.1 Corner crossings
----------------------
+10.1 Start-up under mismatch
+----------------------------
 
-``make crossings`` runs each block's shortest bench at the crossings of the
-corner ranges: ss at 1.08 and 1.32 V at -40 C, ff at 1.08 V at 125 C, and
-passives against transistors (ss with bcs passives at 1.08 V, -40 C; ff with
-wcs passives at 1.32 V, 125 C). All 45 runs gave their figures and no limit
-was missed. The figures nearest their limits:
+``make start-mismatch`` runs the refstart bench (a 5 us supply ramp with en
+high, and a restart after power-down) on mismatch samples at ss, 1.08 V,
+-40 C and 125 C, with seeds from 1001 up, apart from the sign-off's own.
+It ran 175 samples at each temperature (seeds 1001 to 1175), 350 of the
+1000 planned; the rest did not fit the time. Every sample started from the
+ramp and restarted after power-down: none of 175 failed at -40 C and none of
+175 at 125 C (build/design/startmismatch, circuits digest a98c952c0e10).
 
-.. list-table::
-   :header-rows: 1
+10.2 Runs not repeated for this reference
+-----------------------------------------
 
-   * - Figure
-     - Crossing
-     - Value
-     - Limit
-   * - Fast-to-slow ratio
-     - ss, 1.08 V, -40 C, bcs passives
-     - 3.622
-     - 3.6 to 4.4
-   * - Output frequency, fast speed
-     - ff, 1.32 V, 125 C, wcs passives
-     - 0.229 MHz
-     - at least 0.2 MHz
-   * - Loop gain of the reference
-     - ff, 1.08 V, 125 C
-     - 0.654
-     - at most 0.8
-   * - First full period after a supply ramp
-     - ff, 1.32 V, 125 C, wcs passives
-     - 11.0 us
-     - at most 20 us
-   * - Power-down supply current
-     - ff, 1.32 V, 125 C, wcs passives
-     - 123 nA
-     - at most 250 nA
-   * - Start and restart of the reference
-     - all five
-     - started
-     - every run
-
-The enabled supply current, whose limit the specification states at the
-typical corner only, is 48.6 uA at ss, 1.08 V, -40 C and 62.4 uA at ss,
-1.32 V, -40 C, where the reference current is highest. The comparator's
-delay at the slow ramp comes out slightly negative on the falling edge at
-ff, 125 C (-5.5 to -5.8 ns), the equivalent of an offset of about 0.1 mV at
-that slope; it has no row.
-
-10.2 Trim error at each supply
-------------------------------
-
-``make trim-supplies`` runs the trim bench at each process corner (with its
-passives) at 1.08, 1.20 and 1.32 V, each trimmed at the same supply, with the
-constant curvature of section 7.
-
-.. list-table:: Error after two-point trim (C)
-   :header-rows: 1
-
-   * - Corner
-     - 1.08 V
-     - 1.20 V
-     - 1.32 V
-   * - tt, typ passives
-     - 1.32
-     - 0.46
-     - 0.67
-   * - ss, wcs passives
-     - 9.01
-     - 1.90
-     - 0.97
-   * - ff, bcs passives
-     - 1.88
-     - 1.98
-     - 2.00
-
-Only ss at 1.08 V misses the 3 C limit; the 1.5 C stretch is missed at ss,
-1.08 and 1.20 V and at ff at every supply. The miss at ss, 1.08 V is the
-headroom of section 11.
-
-10.3 Trim error under mismatch
-------------------------------
-
-``make trim-mismatch`` runs the trim bench on 10 mismatch samples (fixed
-seeds 1 to 10) at tt, 1.20 V, typical passives, each trimmed on its own
-with the same constant curvature. The worst error is 0.68 C (seed 9), and
-every sample meets both the 3 C limit and the 1.5 C stretch. The fast speed
-at 27 C ranges from 1.66 to 2.06 MHz over the 10 samples (sigma over mean
-7.1 %); the two-point trim removes that spread.
+``make crossings`` (each block's shortest bench at the crossings of the
+corner ranges), ``make trim-supplies`` (the trim error at each process
+corner at 1.08, 1.20 and 1.32 V) and ``make trim-mismatch`` (10 mismatch
+samples at tt, 1.20 V, each trimmed on its own) were last run on the
+previous reference, at commit a00cdd7, and their tables no longer describe
+the macro. They were not run on the present reference for lack of time. The
+sign-off gives the trim error at the three supplies of the corners (section
+4); the schematic runs of the design notes, section 8, cover the supply
+crossings of the reference alone.
 
 11 Unmet items
 ==============
 
-Two rows of the specification are missed and stay in signoff/pending with
-their best figures and three recorded attempts each in the design notes.
+No binding row of the specification is missed, and signoff/pending is empty
+(sign-off run of section 4). The stretch row freq_sigma is 1.59 % against
+1.5 %; trim_error_stretch is met. The items below are left open.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Best figure
-     - Limit
-     - Cause
-   * - trim_error
-     - 9.01 C at slow; 2.00 C at fast and 0.45 C at typical
-     - at most 3 C
-     - the M2-side mirror pair leaves saturation at ss, 1.08 V, -40 C
-   * - supply_shift_extremes (own row)
-     - 11.2 % at slow, -40 C; at most 1.82 % elsewhere
-     - at most 2 %
-     - the same headroom at the cold end
-
-The stretch rows are missed as well: trim_error_stretch (1.5 C) with the
-figures of trim_error, and freq_sigma (1.5 %) with 8.95 %. Only tf_core is
-drawn; tf_div, tf_cap, tf_comp and the top level keep their estimated wire
-loads, and there is no layout or LVS of the whole macro or of the counter
-beyond the flow's own.
+   * - Item
+     - State
+   * - Saturation margins
+     - m1 keeps 9 mV, the composite's lower part m1b, the sink ns, and the
+       diode-side pair mp1 and mc1 when hot are below the 30 mV target
+       (design notes, section 8.3).
+   * - Start-up during a cold supply ramp
+     - the latch flips at about 0.73 V of supply, and the current settles up
+       to 9.9 us after the ramp at ss, 1.08 V, -40 C (design notes, 8.5)
+   * - Arming when hot
+     - the latch does not arm during a ramp at 125 C; hot starts come from
+       leakage
+   * - Matching
+     - MR is 2.1 um2, short of the 5 um2 that would bring freq_sigma near
+       3 %
+   * - Design runs
+     - crossings, trim over supplies and trim over mismatch not repeated for
+       this reference; the start-up run is short of 1000 samples (section 10)
+   * - Drawing
+     - only tf_core is drawn; tf_div, tf_cap, tf_comp and the top level keep
+       their estimated wire loads, and there is no layout or LVS of the whole
+       macro or of the counter beyond the flow's own

@@ -257,6 +257,19 @@ no longer simulate once the core is extracted. The patch now removes the
 cascode leg from the schematic and from the layout script alike, the fault's
 build draws the core again, and the extracted core carries the fault.
 
+4.6 Sign-off time on the present machine
+----------------------------------------
+
+The clean-clone ``.ci/run`` of commit dafbc8d took 1 h 48 min against the
+30 minute budget. Every run was slower than in the earlier records: a supply
+run took 120 s against 50 to 54 s (section 4.2), and a start run 390 to
+560 s against 112 to 146 s. The new circuits do not explain it. An 8 us
+transient of the macro on the schematic took 41.8 s of analysis with the
+circuits of commit e5731ad and 38.3 s with those of dafbc8d, run side by
+side here with similar step counts (5,151 and 4,908 accepted
+points). No bench was shortened to win the time back, so the budget is
+missed on this machine and stays recorded here.
+
 5 Trim
 ======
 
@@ -329,11 +342,15 @@ calibration runs alone (``make calibration``, extracted core, sf and fs at
 1.08, 1.20 and 1.32 V) the best constant curvature in ln(code) left 8.77 C.
 A quadratic in the code itself, with its curvature taken over the span
 between the two trim codes so that it does not depend on the part's
-frequency scale, left 0.84 C on all six runs (curvature -26.29). A constant
+frequency scale, left 0.84 C on all six runs of the first sizing (curvature
+-26.29; -23.41 and 0.66 C on the runs of the final sizing). A constant
 curvature in the raw code left 0.60 C, but it would change with each part's
 frequency scale. Forms in 1/code, sqrt(code) and the code over either trim
 code alone left 1.6 to 30 C. The span law was chosen on those runs before
-any trim run of the new reference at the tested corners.
+any trim run of the new reference at the tested corners. The calibration
+runs of the final sizing were made before the start-up's series sense
+device was added (section 8.5); the start-up is off while the reference
+runs, and the sign-off's trim runs use the final core.
 
 6 Changed plan for the corners
 ==============================
@@ -642,4 +659,6 @@ schematic). The cold ramp still flips the latch at about 0.73 V of supply,
 and the current settles 7.3 to 9.9 us after the ramp over six mismatch
 samples (schematic, refstart with the current written out). That is inside
 the 20 us of start_ramp but leaves less margin than the previous start-up,
-and hot starts still come from leakage rather than from the armed latch.
+and hot starts still come from leakage rather than from the armed latch
+(the current settled within 0.3 us of the ramp's end at ss, 1.08 V, 125 C
+and before it at ff, 1.32 V, 125 C, same runs).

@@ -13,22 +13,22 @@ module tf_sensor(vdd, vss, vref, en, range, out);
     // Block figures at -40, -20, 0, 27, 50, 85 and 125 C
     // ------------------------------------------------------------------------
     // Defaults are the typical corner's terms (tt, 1.20 V), taken from the
-    // model bench at commit 75ecccb with the core extracted.
+    // model bench of the sign-off run of commit dafbc8d with the core extracted.
     // Charge and discharge current at vc, A
-    parameter real ic_m40  = 4.4895e-06;
-    parameter real ic_m20  = 3.6917e-06;
-    parameter real ic_0    = 2.9927e-06;
-    parameter real ic_27   = 2.2047e-06;
-    parameter real ic_50   = 1.6612e-06;
-    parameter real ic_85   = 1.0216e-06;
-    parameter real ic_125  = 5.0640e-07;
-    parameter real id_m40  = 4.1440e-06;
-    parameter real id_m20  = 3.4230e-06;
-    parameter real id_0    = 2.7896e-06;
-    parameter real id_27   = 2.0726e-06;
-    parameter real id_50   = 1.5755e-06;
-    parameter real id_85   = 9.8633e-07;
-    parameter real id_125  = 5.0496e-07;
+    parameter real ic_m40  = 2.7633e-06;
+    parameter real ic_m20  = 2.5915e-06;
+    parameter real ic_0    = 2.4134e-06;
+    parameter real ic_27   = 2.1635e-06;
+    parameter real ic_50   = 1.9420e-06;
+    parameter real ic_85   = 1.5890e-06;
+    parameter real ic_125  = 1.1619e-06;
+    parameter real id_m40  = 2.6489e-06;
+    parameter real id_m20  = 2.4945e-06;
+    parameter real id_0    = 2.3325e-06;
+    parameter real id_27   = 2.1022e-06;
+    parameter real id_50   = 1.8960e-06;
+    parameter real id_85   = 1.5645e-06;
+    parameter real id_125  = 1.1615e-06;
 
     // Threshold difference vh - vl at vref = vref_nom, V
     parameter real dv_m40  = 1.4972e-01;
@@ -40,9 +40,9 @@ module tf_sensor(vdd, vss, vref, en, range, out);
     parameter real dv_125  = 1.4966e-01;
 
     // Capacitance at vc, fast and slow speed, F
-    parameter real cf_m40  = 3.3406e-12;
-    parameter real cf_m20  = 3.3409e-12;
-    parameter real cf_0    = 3.3411e-12;
+    parameter real cf_m40  = 3.3405e-12;
+    parameter real cf_m20  = 3.3408e-12;
+    parameter real cf_0    = 3.3410e-12;
     parameter real cf_27   = 3.3414e-12;
     parameter real cf_50   = 3.3417e-12;
     parameter real cf_85   = 3.3421e-12;
@@ -52,48 +52,48 @@ module tf_sensor(vdd, vss, vref, en, range, out);
     parameter real cs_0    = 1.3300e-11;
     parameter real cs_27   = 1.3302e-11;
     parameter real cs_50   = 1.3303e-11;
-    parameter real cs_85   = 1.3305e-11;
+    parameter real cs_85   = 1.3304e-11;
     parameter real cs_125  = 1.3306e-11;
 
     // Comparator delays as the period counts them, fast and slow speed, s
-    parameter real tuf_m40 = 1.7759e-08;
-    parameter real tuf_m20 = 2.0876e-08;
-    parameter real tuf_0   = 2.4931e-08;
-    parameter real tuf_27  = 3.2463e-08;
-    parameter real tuf_50  = 4.1661e-08;
-    parameter real tuf_85  = 6.4431e-08;
-    parameter real tuf_125 = 1.2244e-07;
-    parameter real tdf_m40 = 9.1435e-09;
-    parameter real tdf_m20 = 1.0355e-08;
-    parameter real tdf_0   = 1.1914e-08;
-    parameter real tdf_27  = 1.4721e-08;
-    parameter real tdf_50  = 1.7971e-08;
-    parameter real tdf_85  = 2.5365e-08;
-    parameter real tdf_125 = 4.0776e-08;
-    parameter real tus_m40 = 2.5233e-08;
-    parameter real tus_m20 = 2.9957e-08;
-    parameter real tus_0   = 3.6108e-08;
-    parameter real tus_27  = 4.7640e-08;
-    parameter real tus_50  = 6.1925e-08;
-    parameter real tus_85  = 9.8263e-08;
-    parameter real tus_125 = 1.9579e-07;
-    parameter real tds_m40 = 5.1929e-09;
-    parameter real tds_m20 = 5.4501e-09;
-    parameter real tds_0   = 5.7133e-09;
-    parameter real tds_27  = 5.3029e-09;
-    parameter real tds_50  = 6.5961e-09;
-    parameter real tds_85  = 9.8927e-09;
-    parameter real tds_125 = 1.8216e-08;
+    parameter real tuf_m40 = 3.3666e-08;
+    parameter real tuf_m20 = 3.5838e-08;
+    parameter real tuf_0   = 3.8368e-08;
+    parameter real tuf_27  = 4.2558e-08;
+    parameter real tuf_50  = 4.7117e-08;
+    parameter real tuf_85  = 5.6833e-08;
+    parameter real tuf_125 = 7.5873e-08;
+    parameter real tdf_m40 = 1.2110e-08;
+    parameter real tdf_m20 = 1.2733e-08;
+    parameter real tdf_0   = 1.3430e-08;
+    parameter real tdf_27  = 1.4499e-08;
+    parameter real tdf_50  = 1.5508e-08;
+    parameter real tdf_85  = 1.7427e-08;
+    parameter real tdf_125 = 2.0794e-08;
+    parameter real tus_m40 = 4.4203e-08;
+    parameter real tus_m20 = 4.7483e-08;
+    parameter real tus_0   = 5.1335e-08;
+    parameter real tus_27  = 5.7764e-08;
+    parameter real tus_50  = 6.4804e-08;
+    parameter real tus_85  = 7.9928e-08;
+    parameter real tus_125 = 1.1007e-07;
+    parameter real tds_m40 = 7.3181e-09;
+    parameter real tds_m20 = 7.0844e-09;
+    parameter real tds_0   = 6.7162e-09;
+    parameter real tds_27  = 5.4724e-09;
+    parameter real tds_50  = 5.2883e-09;
+    parameter real tds_85  = 6.0856e-09;
+    parameter real tds_125 = 7.6331e-09;
 
     // ------------------------------------------------------------------------
     // Ports
     // ------------------------------------------------------------------------
-    // Supply currents from the idd bench at tt: 29.1 uA enabled at 27 C and
-    // 39 nA in power-down at 125 C
+    // Supply currents from the idd bench at tt: 27.6 uA enabled at 27 C and
+    // 41 nA in power-down at 125 C
     parameter real vref_nom  = 0.6;
     parameter real rladder   = 240e3;
-    parameter real idd_on    = 29.1e-6;
-    parameter real idd_pd    = 39e-9;
+    parameter real idd_on    = 27.6e-6;
+    parameter real idd_pd    = 41e-9;
     parameter real rout      = 100;
     parameter real vlogic    = 0.03;
     parameter real sharpness = 20;

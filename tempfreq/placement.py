@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # placement.py    device centroids of the drawn core
 # ----------------------------------------------------------------------------
-from pathlib import Path
 
 import klayout.db as db
+
+from .kitrules import KitRuleError, load as read_gds
 
 ACTIV   = (1, 0)
 GATPOLY = (5, 0)
@@ -20,33 +21,10 @@ class PlacementError(Exception):
 # Layout input
 # ----------------------------------------------------------------------------
 def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise PlacementError(f"{path}: no such file")
-
-    # GDSII opens with a HEADER record (length 6, type 0x00, data type 0x02)
-    with open(path, "rb") as stream:
-        head = stream.read(4)
-    if head != b"\x00\x06\x00\x02":
-        raise PlacementError(f"{path}: not a GDSII stream")
-
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PlacementError(f"{path}: unreadable GDS ({error})") from None
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise PlacementError(f"{path}: no cell named {cell_name}")
-        return layout, cell
-
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise PlacementError(f"{path}: expected one top cell, found {names}")
-    return layout, tops[0]
+        return read_gds(path, cell_name)
+    except KitRuleError as error:
+        raise PlacementError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

@@ -45,36 +45,37 @@ the macro simulates its extracted netlist.
 
 ## 2 Results
 
-The figures below come from `make test` on commit 1fb26e0: `signoff run
-signoff/tf_core.toml` (the drawn core) and `signoff run
-signoff/tempfreq.toml` (the macro). In every row of the macro tf_core is the
-netlist extracted from its layout, and tf_div, tf_cap and tf_comp are
-schematics with estimated wire loads. The sign-off's own tables call such a
-mix "schematic", because not every cell is extracted. The counter rows run
-the RTL in Icarus and the flow. Each figure is the worst value over the
-corners and temperatures of its row; the corners are tt at 1.20 V, ss at
-1.08 V with wcs passives and ff at 1.32 V with bcs passives.
+The figures below come from a clean-clone run of `.ci/run` on commit
+dafbc8d, which runs `make test`: `signoff run signoff/tf_core.toml` (the
+drawn core) and `signoff run signoff/tempfreq.toml` (the macro). In every row
+of the macro tf_core is the netlist extracted from its layout, and tf_div,
+tf_cap and tf_comp are schematics with estimated wire loads. The sign-off's
+own tables call such a mix "schematic", because not every cell is extracted.
+The counter rows run the RTL in Icarus and the flow. Each figure is the worst
+value over the corners and temperatures of its row; the corners are tt at
+1.20 V, ss at 1.08 V with wcs passives and ff at 1.32 V with bcs passives.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| freq_fast_typ | 1.8 to 2.2 MHz | 1.937 MHz | typical, 27 C | met |
-| freq_slow_typ | 0.45 to 0.55 MHz | 0.524 MHz | typical, 27 C | met |
-| freq_range | 0.2 to 12 MHz | 0.276 to 3.87 MHz | fast, 125 C | met |
-| ratio | 3.6 to 4.4 | 3.654 to 3.742 | fast, -40 C | met |
-| supply_shift | at most 2 % | 1.09 % | slow, 27 C | met |
-| supply_shift_extremes (own row) | at most 2 % | 11.2 % (1.82 % elsewhere) | slow, -40 C | missed, pending |
-| start_enable | at most 20 us | 2.58 us | fast, 125 C | met |
-| start_restart | at most 20 us | 2.58 us | fast, 125 C | met |
-| start_ramp | at most 20 us | 9.15 us | fast, 125 C | met |
-| start_mismatch | none of 100 samples fails to start or restart | 1 in all 200 | slow, -40 and 125 C | met |
-| ref_loop_gain | at most 0.8 | 0.652 | fast, 125 C | met |
-| idd_on | at most 40 uA | 29.1 uA | typical, 27 C | met |
-| idd_pd | at most 250 nA | 123 nA | fast, 125 C | met |
-| trim_error | at most 3 C | 9.01 C (2.00 C fast, 0.45 C typical) | slow | missed, pending |
-| trim_error_stretch | at most 1.5 C | 9.01 C | slow | stretch, missed |
-| freq_sigma | at most 1.5 % | 8.95 % | typical, 30 samples | stretch, missed |
-| model_error | at most 3 % | 0.72 % | fast, 125 C | met |
-| model_freq_typ (own row) | 1.8 to 2.2 MHz | 1.941 MHz | typical, 27 C | met |
+| freq_fast_typ | 1.8 to 2.2 MHz | 1.885 MHz | typical, 27 C | met |
+| freq_slow_typ | 0.45 to 0.55 MHz | 0.518 MHz | typical, 27 C | met |
+| freq_range | 0.2 to 12 MHz | 0.720 to 2.42 MHz | fast, 125 C | met |
+| ratio | 3.6 to 4.4 | 3.610 to 3.664 | fast, -40 C | met |
+| supply_shift | at most 2 % | 0.96 % | fast, 27 C | met |
+| supply_shift_extremes (own row) | at most 2 % | 0.88 % | fast, -40 C | met |
+| start_enable | at most 20 us | 0.99 us | slow, 125 C | met |
+| start_restart | at most 20 us | 0.98 us | slow, 125 C | met |
+| start_ramp | at most 20 us | 2.68 us | fast, 125 C | met |
+| start_mismatch | none of 100 samples fails to start or restart | none of 200 | slow, -40 and 125 C | met |
+| ref_loop_gain | at most 0.8 | 0.536 | fast, 125 C | met |
+| idd_on | at most 40 uA | 27.6 uA | typical, 27 C | met |
+| idd_on_temp (own row) | at most 40 uA | 33.6 uA | typical, -40 C | met |
+| idd_pd | at most 250 nA | 112 nA | fast, 125 C | met |
+| trim_error | at most 3 C | 1.29 C (0.71 C slow, 0.38 C typical) | fast | met |
+| trim_error_stretch | at most 1.5 C | 1.29 C | fast | stretch, met |
+| freq_sigma | at most 1.5 % | 1.59 % | typical, 30 samples | stretch, missed |
+| model_error | at most 3 % | 1.00 % | fast | met |
+| model_freq_typ (own row) | 1.8 to 2.2 MHz | 1.901 MHz | typical, 27 C | met |
 | code_error | at most 1 count | 0 counts | all three corners | met |
 | counter_bench | 0 failures | 0 | nine cases | met |
 | counter_reset | 0 unknown outputs | 0 | 4,160 cycles | met |
@@ -82,22 +83,21 @@ corners and temperatures of its row; the corners are tt at 1.20 V, ss at
 | flow_setup_slack | at least 0 ns | 8.75 ns | slow and fast, 5 % derate | met |
 | flow_hold_slack | at least 0 ns | 0.110 ns | slow and fast, 5 % derate | met |
 
-The verdict of signoff/tempfreq.toml is SIGNOFF OPEN: only the two pending
-rows trim_error and supply_shift_extremes fail, each with three recorded
-attempts in doc/design_notes.rst. The drawn core (signoff/tf_core.toml)
-passes DRC and LVS, its extracted loop gain is 0.652 at fast, 125 C, and its
-area is 11,959 um2; that configuration signs off with SIGNOFF PASS. `make
-kitrules` measures two of the kit's rules on it: the largest distance from
-N+ outside a well to a substrate tie is 10.4 um (LU.b, at most 20 um), and no
-wide line on Metal1 to Metal5 or TopMetal2 has a neighbour closer than its
-rule. The four planted faults fail as they must: a start-up that pulls only
-the mirror gate fails start_restart, a finger of the common-centroid mirror
-swapped between two devices fails lvs, a divider tap moved by one unit fails
-freq_fast_typ and the model's own row (1.343 MHz on the transistors and 1.335 MHz in the model at
-27 C), and a counter that counts both edges of its input fails counter_bench
-(22 failures). The curves below are from the ratio, trim and start
-benches of the same run, written by `scripts/plot-datasheet`; the layout
-plot is written by `scripts/plot-layout`. doc/datasheet.rst holds the
+Both configurations sign off with SIGNOFF PASS, and signoff/pending is
+empty. The drawn core (signoff/tf_core.toml) passes DRC and LVS, its
+extracted loop gain is 0.536 at fast, 125 C, and its area is 17,976 um2.
+`make kitrules` gives 10.47 um as the largest distance from N+ outside a
+well to a substrate tie (LU.b, at most 20 um), and no wide line on Metal1 to
+Metal5 or TopMetal2 has a neighbour closer than its rule. The four planted
+faults fail as they must: a start-up that pulls only the mirror gate fails
+start_restart (6 of 9 runs give no value), a patch that swaps the drain nets
+of a mirror unit and the bias device fails lvs, a divider tap moved by one
+unit fails freq_fast_typ and the model's own row (1.314 MHz on the
+transistors and 1.315 MHz in the model at 27 C), and a counter that counts
+both edges of its input fails counter_bench (22 failures). The stretch row
+freq_sigma is missed by 0.09 %. The curves below are from the ratio, trim
+and start benches of the same run, written by `scripts/plot-datasheet`; the
+layout plot is written by `scripts/plot-layout`. doc/datasheet.rst holds the
 figures at each corner.
 
 ![Output frequency](doc/img/frequency.png)
@@ -130,8 +130,9 @@ the typical corner with `make model` (the model against the transistors) and
 by themselves. Design benches run outside the sign-off with `make refdc`,
 `make refbreak`, `make refleak`, `make pdleak`, `make refloop`, `make comp`,
 `make div`, `make cap` and `make calibration`; the recorded sweeps `make
-crossings`, `make trim-supplies` and `make trim-mismatch` run the extracted
-core, and their results are in the datasheet, section 10 (Design runs).
+crossings`, `make trim-supplies`, `make trim-mismatch` and `make
+start-mismatch` run the extracted core, and their results are in the
+datasheet, section 10 (Design runs).
 
 Python 3.11 with numpy, scipy and pytest runs the measurement code, the
 klayout Python module draws the core and measures its rules, Magic and Netgen
@@ -140,5 +141,9 @@ OpenVAF compiles the model, Icarus Verilog runs the counter (alone and
 through d_cosim), the stock OpenROAD flow in `$FLOW_HOME` places and routes
 it, and the models are the ones in `$PDK_ROOT/ihp-sg13g2`.
 `scripts/plot-datasheet` also needs matplotlib. CI installs what it needs,
-runs the unit tests, draws the core and signs off both configurations in
-about 20 minutes on 8 cores (19 min 57 s on a clean clone of commit 1f863ae).
+runs `make sim` in a fresh clone of its own, then runs the unit tests, draws
+the core and signs off both configurations. On the present machine the
+clean clone of commit dafbc8d took 1 h 48 min with an empty HOME, against a
+budget of 30 minutes (20 min on the earlier machine): every bench runs two
+to four times slower here, and no bench was shortened to win the time back
+(design notes, section 4.6). `make sim` now runs beside the tests.
