@@ -28,7 +28,7 @@ xmc2    c     b     s2    vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 casco
 * current buys saturation margin for the mirror without changing its W/L.
 xmpb    b     b     vdd   vdd  sg13_lv_pmos w=4.5u  l=2u  ng=1       $ quarter of the mirror W/L
 xmrb    b     d     fb    vss  sg13_lv_nmos w=44u   l=0.13u ng=8     $ eight MR units, 2.3 to 7 times the branch current (DIBL)
-xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 4 uA
+xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 8 uA
 
 * ----------------------------------------------------------------------------
 * NMOS pair and MOS resistor
@@ -40,8 +40,8 @@ xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot swit
 * enough at ss, 1.08 V, -40 C while the degeneration also lowers the hot loop
 * gain. M1 is split into two parts in series with one gate. The lower part
 * sets the current, and the wide upper part holds the lower drain against
-* vdd, because a plain M1 moved the current by about 1.5 % across the supply.
-xm1     a     c     m1s   vss  sg13_lv_nmos w=140u  l=2u  ng=14      $ 10x the lower part, holds its drain against vdd
+* vdd, because a plain M1 moved the current by 1.4 to 4.8 % across the supply.
+xm1     a     c     m1s   vss  sg13_lv_nmos w=140u  l=2u  ng=14      $ ten times the lower width at L = 2 um, holds its drain against vdd
 xm1b    m1s   c     r1    vss  sg13_lv_nmos w=14u   l=10u ng=2       $ long, lowest VT, 140 um2 for matching
 xr1     r1    r2    vss  rppd w=1u l=120u                             $ degeneration, about 125 kohm in four units
 xr2     r2    r3    vss  rppd w=1u l=120u                             $ degeneration unit
@@ -64,7 +64,7 @@ xmp3    s3    a     vdd   vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 copy 
 xmc3    o3    b     s3    vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ cascode for output resistance
 xsp     vc    chgb  o3    vdd  sg13_lv_pmos w=1u    l=0.13u          $ steering, small charge injection
 xspd    o3    chgb  park  vss  sg13_lv_nmos w=0.5u  l=0.13u          $ dump while discharging
-xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ as the sink diode, parks o3 near 0.2 V
+xpark   park  park  vss   vss  sg13_lv_nmos w=20u   l=1u  ng=4       $ parks o3 near 0.2 V
 
 * ----------------------------------------------------------------------------
 * Discharge sink
