@@ -15,20 +15,19 @@ xld     outb    out     vdd    0  sg13g2_inv_1
 .save v(out)
 .include benches/include/first_run.sp
 
-* A short first run at 1.08 V, its length set by the die temperature, sizes
-* the measured runs to 12 periods of a sensor up to 20 % slower than it. Each
-* transient starts a new plot, so results go on as variables.
+* Each transient stops at the twelfth rising edge (option autostop), so its
+* length is only a bound and needs no sizing run. The stop level is half of
+* the highest supply, which every edge crosses after the level it is read at.
+.meas tran tlast when v(out)=0.66 rise=12
+
 .control
+option autostop
 op
-let tsize = v(tfirst)
-tran 20n $&tsize
-meas tran tp3 when v(out)=0.54 rise=3
-meas tran tp5 when v(out)=0.54 rise=5
-let tstop = tp3 + 1.3*4.5*(tp5 - tp3)
-set tstop = $&tstop
+let tmax = 4*v(tfirst)
+set tmax = $&tmax
 
 * 1.08 V
-tran 20n $tstop
+tran 20n $tmax
 meas tran t0 when v(out)=0.54 rise=4
 meas tran t1 when v(out)=0.54 rise=12
 let f = 8/(t1 - t0)
@@ -37,7 +36,7 @@ set flo = $&f
 * 1.20 V
 alter vsup dc=1.20
 alter @vens[pwl] = [ 0 1.20 0.5u 1.20 0.501u 0 ]
-tran 20n $tstop
+tran 20n $tmax
 meas tran t0 when v(out)=0.60 rise=4
 meas tran t1 when v(out)=0.60 rise=12
 let f = 8/(t1 - t0)
@@ -46,7 +45,7 @@ set fmid = $&f
 * 1.32 V
 alter vsup dc=1.32
 alter @vens[pwl] = [ 0 1.32 0.5u 1.32 0.501u 0 ]
-tran 20n $tstop
+tran 20n $tmax
 meas tran t0 when v(out)=0.66 rise=4
 meas tran t1 when v(out)=0.66 rise=12
 let fhi = 8/(t1 - t0)

@@ -57,15 +57,15 @@ CROSSINGS = (
     Crossing("ff", "1.32", "125", "wcs"),
 )
 
-# ratio.sp and freq.sp run the same two transients, and both are kept because
-# each prints only its own figures.
+# freq.sp runs the slow speed only at 27 C, so ratio.sp, which runs both
+# speeds everywhere, stands in for it, and its fast frequency is judged on
+# the rows of freq.f_fast_mhz as well.
 BENCHES = (
     "benches/refloop.sp",
     "benches/refstart.sp",
     "benches/design/comp.sp",
     "benches/design/div.sp",
     "benches/design/cap.sp",
-    "benches/freq.sp",
     "benches/ratio.sp",
     "benches/start.sp",
     "benches/idd.sp",
@@ -118,15 +118,19 @@ def load_limits(path=LIMITS):
         return tomllib.load(handle).get("spec", [])
 
 
+FIGURE_ALIASES = {"ratio.f_fast_mhz": ("freq.f_fast_mhz",)}
+
+
 def limit_rows(rows, bench, figure, temp=None):
     """Rows that judge bench.figure on a single run at temp.
 
     Rows stated at the typical corner only and sample statistics are left out,
     because a crossing is neither.
     """
+    figures = (f"{bench}.{figure}", *FIGURE_ALIASES.get(f"{bench}.{figure}", ()))
     selected = []
     for row in rows:
-        if row.get("figure") != f"{bench}.{figure}" or "statistic" in row:
+        if row.get("figure") not in figures or "statistic" in row:
             continue
         if "min" not in row and "max" not in row:
             continue

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* first_run.sp    length of a bench's first, sizing run from the die temperature
+* first_run.sp    run length from the die temperature
 * ----------------------------------------------------------------------------
 * The fast-speed period is about 0.55 us at 27 C and grows two to four times
 * from -40 to 125 C, at most about exp(0.010 (T - 27)) at the fast corner.

@@ -16,16 +16,15 @@ xld     outb    out     vbench 0  sg13g2_inv_1
 .save v(out)
 .include benches/include/first_run.sp
 
-* A short first run, its length set by the die temperature, sizes the measured
-* run to 20 periods after start-up.
+* The run stops at the 23rd rising edge (option autostop), 20 periods after
+* the third, so its length is only a bound and needs no sizing run.
+.meas tran tlast when v(out)='vdd/2' rise=23
+
 .control
+option autostop
 op
-let tsize = v(tfirst)
-tran 20n $&tsize
-meas tran tp3 when v(out)=$&vhalf rise=3
-meas tran tp5 when v(out)=$&vhalf rise=5
-let tstop = tp3 + 10*(tp5 - tp3)
-tran 20n $&tstop
+let tmax = 4*v(tfirst)
+tran 20n $&tmax
 wrdata out.txt v(out)
 .endc
 .end

@@ -14,34 +14,51 @@ vrgs    rgin    0       {vdd}
 xrg     rg      rgin    vbench 0  sg13g2_inv_1
 xsensor vdd 0 vref en rg out  tempfreq
 xld     outb    out     vbench 0  sg13g2_inv_1
-
-.save v(out)
 .include benches/include/first_run.sp
+
+* Mismatch probe and die temperature
+* Two equal devices on the bench supply draw equal currents unless the models
+* draw mismatch, which tells a mismatch sample from a corner run.
+vprb1   vbench  prb1    0
+vprb2   vbench  prb2    0
+xprb1   prb1    vbench  0      0  sg13_lv_nmos w=1u l=1u
+xprb2   prb2    vbench  0      0  sg13_lv_nmos w=1u l=1u
+btemp   tdie    0       v=temper
+rtemp   tdie    0       1k
+.save v(out) i(vprb1) i(vprb2) v(tdie)
+
+* Each transient stops at the twelfth rising edge (option autostop), so its
+* length is only a bound and needs no sizing run.
+.meas tran tlast when v(out)='vdd/2' rise=12
 
 * Frequency over 8 whole periods after three settling periods
 * Both speeds come from the one instance, so they share its mismatch draw.
-* A short first run, its length set by the die temperature, sizes the later
-* runs, so no run is longer than its count of periods needs.
+* The slow speed runs where a row reads it: in every run of a deck that sets
+* slow_everywhere, else only in corner runs at 27 C.
 .control
+option autostop
 op
-let tsize = v(tfirst)
-tran 20n $&tsize
-meas tran tp3 when v(out)=$&vhalf rise=3
-meas tran tp5 when v(out)=$&vhalf rise=5
-let tper = (tp5 - tp3)/2
-set tper = $&tper
-let tstop = tp3 + 10*tper
-tran 20n $&tstop
+let tmax = 4*v(tfirst)
+let sample = abs(i(vprb1) - i(vprb2)) gt 1e-9*abs(i(vprb1))
+let tdie = v(tdie)
+set sample = $&sample
+set tdie = $&tdie
+tran 20n $&tmax
 meas tran tf0 when v(out)=$&vhalf rise=4
 meas tran tf1 when v(out)=$&vhalf rise=12
-let ffast = 8/(tf1 - tf0)
+let tper = (tf1 - tf0)/8
+let ffast = 1/tper
+set tper = $&tper
 set ffast = $&ffast
 
-alter vrgs dc=0
-let tstop = 2u + 4.8*($tper)*14
-tran 40n $&tstop
-meas tran ts0 when v(out)=$&vhalf rise=4
-meas tran ts1 when v(out)=$&vhalf rise=12
-let fslow = 8/(ts1 - ts0)
+if (slow_everywhere eq 1) | ($sample eq 0 & abs($tdie - 27) lt 0.01)
+  alter vrgs dc=0
+  let tmax = 4u + 2*4.8*14*$tper
+  tran 40n $&tmax
+  meas tran ts0 when v(out)=$&vhalf rise=4
+  meas tran ts1 when v(out)=$&vhalf rise=12
+  let fslow = 8/(ts1 - ts0)
+  set fslow = $&fslow
+end
 let ffast = $ffast
 .endc

@@ -16,17 +16,16 @@ xld     outb    out     vbench 0  sg13g2_inv_1
 .save v(out)
 .include benches/include/first_run.sp
 
-* The first run, sized by the die temperature, covers start-up and five
-* periods; the second ends after the eleventh rising edge. The hot reference
-* is still settling over the first periods, so the count starts at the fifth.
+* The run stops at the eleventh rising edge (option autostop), so its length
+* is only a bound and needs no sizing run. The hot reference is still
+* settling over the first periods, so the count starts at the fifth.
+.meas tran tlast when v(out)='vdd/2' rise=11
+
 .control
+option autostop
 op
-let tsize = v(tfirst)
-tran 20n $&tsize
-meas tran tp3 when v(out)=$&vhalf rise=3
-meas tran tp5 when v(out)=$&vhalf rise=5
-let tstop = tp5 + 3.5*(tp5 - tp3)
-tran 20n $&tstop
+let tmax = 4*v(tfirst)
+tran 20n $&tmax
 meas tran t5 when v(out)=$&vhalf rise=5
 meas tran t11 when v(out)=$&vhalf rise=11
 let frequency_hz = 6/(t11 - t5)
