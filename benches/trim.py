@@ -32,6 +32,17 @@ def measure(temp, deck, folder, vdd):
     return f
 
 
+def trim_figure(frequencies, calibration):
+    """Worst error after the two-point trim of the seven frequencies' window codes."""
+    if len(frequencies) != len(TEMPERATURES):
+        raise ValueError(f"{len(frequencies)} frequencies, need one at each of {TEMPERATURES}")
+    codes = [window_codes(f, WINDOW_BITS) for f in frequencies]
+    log.info("codes %s", codes)
+    return trim_error([low for low, _ in codes], [high for _, high in codes],
+                      float(calibration["c0"]), float(calibration["c1"]),
+                      law=calibration.get("law", "log"))
+
+
 def run(args):
     work = run_folder("trim")
     try:
@@ -63,10 +74,7 @@ def run(args):
                     future.cancel()
                 raise
 
-        # Codes and trim
-        codes = [window_codes(f, WINDOW_BITS) for f in frequencies]
-        log.info("codes %s", codes)
-        error = trim_error([low for low, _ in codes], [high for _, high in codes], c0, c1, law=law)
+        error = trim_figure(frequencies, calibration)
     except Exception:
         log.exception("trim bench failed")
         return 1
