@@ -50,16 +50,27 @@ def read_wrdata(path, pair=0):
 # ----------------------------------------------------------------------------
 # Edges
 # ----------------------------------------------------------------------------
-def rising_edges(time, value, level):
+def crossings(time, value, level, rising=True):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     before = value[:-1]
     after = value[1:]
-    index = np.nonzero((before < level) & (after >= level))[0]
+    if rising:
+        index = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        index = np.nonzero((before >= level) & (after < level))[0]
 
     t0, t1 = time[index], time[index + 1]
     v0, v1 = before[index], after[index]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def rising_edges(time, value, level):
+    return crossings(time, value, level, rising=True)
+
+
+def falling_edges(time, value, level):
+    return crossings(time, value, level, rising=False)
 
 
 def frequency(time, value, vdd, settle):
@@ -69,15 +80,6 @@ def frequency(time, value, vdd, settle):
     if periods < MIN_PERIODS:
         raise MeasureError(f"{periods} whole periods after {settle:g} s, need {MIN_PERIODS}")
     return periods / (edges[-1] - edges[0])
-
-
-def startup_us(time, value, vdd, event):
-    """Microseconds from the event to the end of the first full period after it."""
-    edges = rising_edges(time, value, vdd / 2)
-    edges = edges[edges > event]
-    if len(edges) < 2:
-        raise MeasureError(f"{len(edges)} rising edges after {event:g} s, need 2")
-    return (edges[1] - event) * 1e6
 
 
 # ----------------------------------------------------------------------------

@@ -4,12 +4,13 @@
 import pytest
 
 from conftest import CASES, square_wave
-from tempfreq.measure import (MeasureError, frequency, read_wrdata, rising_edges,
-                              startup_us, window_codes)
+from tempfreq.measure import (MeasureError, falling_edges, frequency, read_wrdata, rising_edges,
+                              window_codes)
 
 
 def test_crossing_is_interpolated():
     assert rising_edges([0.0, 1.0, 2.0], [0.0, 1.2, 0.0], 0.3) == pytest.approx([0.25])
+    assert falling_edges([0.0, 1.0, 2.0], [0.0, 1.2, 0.0], 0.3) == pytest.approx([1.75])
 
 
 def test_frequency_of_square_wave():
@@ -24,9 +25,10 @@ def test_frequency_needs_16_periods():
         frequency(time, value, 1.2, settle=4e-6)
 
 
-def test_startup_ends_at_second_rising_edge():
-    time, value = square_wave(period=0.5e-6, duty=0.3, delay=3.1e-6, stop=10e-6)
-    assert startup_us(time, value, 1.2, event=1e-6) == pytest.approx(2.6, abs=1e-6)
+def test_falling_edges_of_square_wave():
+    time, value = square_wave(period=0.5e-6, duty=0.3, delay=3.1e-6, stop=5e-6)
+    assert falling_edges(time, value, 0.6) == pytest.approx([3.25e-6, 3.75e-6, 4.25e-6], abs=1e-12)
+    assert rising_edges(time, value, 0.6) == pytest.approx([3.1e-6, 3.6e-6, 4.1e-6], abs=1e-12)
 
 
 def test_window_codes():
