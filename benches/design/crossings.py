@@ -15,6 +15,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from tempfreq.spice import pdk_root, replace_temp                       # noqa: E402
+
 LIMITS = ROOT / "signoff" / "tempfreq.limits.toml"
 OUTPUT = ROOT / "build" / "design" / "crossings"
 EXTRACTED = ROOT / "build" / "extracted" / "tf_core.spice"
@@ -67,9 +71,14 @@ BENCHES = (
     "benches/design/div.sp",
     "benches/design/cap.sp",
     "benches/ratio.sp",
-    "benches/start.sp",
+    "benches/start.py",
     "benches/idd.sp",
 )
+
+# Command benches print these figures; the decks' own come from their echo lines.
+COMMAND_FIGURES = {
+    "benches/start.py": ("t_enable_us", "t_restart_us", "t_ramp_us", "t_settle_us", "arm_v"),
+}
 
 
 def bench_name(deck):
@@ -209,7 +218,37 @@ def run_pool(function, jobs, workers):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+def run_command(script, crossing):
+    """A command bench at the crossing, with the header and netlist of the trim sweep."""
+    import trimsweep
+
+    folder = OUTPUT / "runs" / f"{bench_name(script)}_{crossing.name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = pdk_root()
+    case = trimsweep.Case(crossing.name, crossing.process, crossing.passive_corner, crossing.vdd)
+    header = folder / "header.spice"
+    header.write_text(replace_temp(trimsweep.header_text(case, trimsweep.spice_options(),
+                                                         f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"),
+                                   float(crossing.temp)))
+    netlist = folder / "blocks.spice"
+    netlist.write_text(trimsweep.netlist_text(ROOT, f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice",
+                                              EXTRACTED))
+
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD=crossing.vdd, SIGNOFF_TEMP=crossing.temp,
+                       SIGNOFF_SEED="1", SIGNOFF_PROCESS=crossing.process, SIGNOFF_CORNER=crossing.name)
+    result = subprocess.run([sys.executable, str(ROOT / script)], cwd=ROOT, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if result.returncode != 0:
+        return {"failure": f"{script} exited {result.returncode}, see {folder}"}
+    names = list(COMMAND_FIGURES[script])
+    values, problems = read_figures(result.stdout, names)
+    return {"names": names, "values": values, "problems": problems}
+
+
 def run_bench(deck, crossing):
+    if deck in COMMAND_FIGURES:
+        return run_command(deck, crossing)
     names = deck_figures((ROOT / deck).read_text())
     environment = dict(os.environ)
     environment["CORE"] = str(EXTRACTED)
