@@ -19,8 +19,10 @@ def finished(stdout="", returncode=0, stderr=""):
     return subprocess.CompletedProcess([], returncode, stdout=stdout, stderr=stderr)
 
 
-def started(ok=1.0):
-    return {"values": {"ok": ok, "iref_ua": 1.63, "s_ramp_v": 0.81}}
+def started(ok=1.0, t90_ramp_us=0.3, t90_restart_us=0.55, armed=1.0):
+    return {"values": {"ok": ok, "t90_ramp_us": t90_ramp_us, "t90_restart_us": t90_restart_us,
+                       "i_ramp_ua": 3.0, "i_restart_ua": 2.98, "flat_ramp_pct": 1e-7,
+                       "flat_restart_pct": 2e-7, "armed": armed, "s_ramp_v": 0.003}}
 
 
 @pytest.fixture
@@ -37,17 +39,25 @@ def core(monkeypatch, tmp_path):
 # ----------------------------------------------------------------------------
 def test_started_sample():
     values = startmismatch.read_sample((CASES / "refstart_started.txt").read_text())
-    assert values == {"ok": 1.0, "iref_ua": 1.63094, "s_ramp_v": 0.812641}
+    assert values == {"ok": 1.0, "t90_ramp_us": 0.300716, "t90_restart_us": 0.548614, "i_ramp_ua": 3.00207,
+                      "i_restart_ua": 2.98495, "flat_ramp_pct": 1.53916e-07, "flat_restart_pct": 1.97896e-07,
+                      "armed": 1.0, "s_ramp_v": 0.00305054}
 
 
-def test_stuck_sample_is_a_result():
-    values = startmismatch.read_sample((CASES / "refstart_stuck.txt").read_text())
+def test_crawling_sample_is_a_result():
+    values = startmismatch.read_sample((CASES / "refstart_crawl.txt").read_text())
     assert values["ok"] == 0.0
-    assert values["s_ramp_v"] == 0.690412
+    assert values["t90_restart_us"] > 10
+    assert values["armed"] == 0.0
+
+
+GOOD_LINES = (CASES / "refstart_started.txt").read_text()
 
 
 @pytest.mark.parametrize("text", [(CASES / "refstart_garbled.txt").read_text(),
-                                  "ok = 0.5\niref_ua = 1.6\ns_ramp_v = 0.8\n", ""])
+                                  GOOD_LINES.replace("ok = 1", "ok = 0.5"),
+                                  GOOD_LINES.replace("armed = 1", "armed = 2"),
+                                  GOOD_LINES.replace("t90_restart_us = 0.548614\n", ""), ""])
 def test_garbled_sample_fails(text):
     with pytest.raises(SampleError):
         startmismatch.read_sample(text)
@@ -94,24 +104,34 @@ def test_failed_or_garbled_run_gives_no_result(monkeypatch, text, code):
 # Command
 # ----------------------------------------------------------------------------
 def test_failed_start_is_listed(monkeypatch, core, capsys):
-    results = {1001: started(), 1002: started(0.0)}
+    results = {1001: started(), 1002: started(0.0, t90_restart_us=11.2, armed=0.0)}
     monkeypatch.setattr(startmismatch, "run_sample",
                         lambda sample: results[sample.seed] if sample.temp == "125" else started())
     assert startmismatch.main(["--samples", "2", "--jobs", "1"]) == 0
     text = capsys.readouterr().out
-    assert "-40 C: 0 of 2 failed\n" in text
-    assert "125 C: 1 of 2 failed\n" in text
+    assert "-40 C: 0 of 2 failed, armed in 2," in text
+    assert "125 C: 1 of 2 failed, armed in 1," in text
     assert [line.split() for line in text.splitlines() if line.startswith("1002")] == \
-           [["1002", "125", "0", "1.63", "0.81"]]
+           [["1002", "125", "0", "0.3", "11.2", "3", "2.98", "1e-07", "2e-07", "0", "0.003"]]
+
+
+@pytest.mark.parametrize("first, second", [((0.3, 0.55), (2.5, 0.4)), ((2.5, 0.4), (0.3, 0.55))])
+def test_slowest_times_in_either_order(first, second):
+    runs = [(Sample(1001, "-40"), started(t90_ramp_us=first[0], t90_restart_us=first[1])),
+            (Sample(1002, "-40"), started(t90_ramp_us=second[0], t90_restart_us=second[1]))]
+    text, broken = startmismatch.report(runs)
+    assert not broken
+    assert "-40 C: 0 of 2 failed, armed in 2, t90 at most 2.5 us after the ramp and 0.55 us after the restart\n" \
+        in text
 
 
 def test_run_without_result_fails(monkeypatch, core, capsys):
     monkeypatch.setattr(startmismatch, "run_sample",
-                        lambda sample: {"failure": "no s_ramp_v line"} if sample.seed == 1002 else started())
+                        lambda sample: {"failure": "no t90_ramp_us line"} if sample.seed == 1002 else started())
     assert startmismatch.main(["--samples", "2", "--jobs", "2"]) == 1
     text = capsys.readouterr().out
-    assert "seed 1002, -40 C: no s_ramp_v line" in text
-    assert "125 C: 0 of 2 failed, 1 gave no result" in text
+    assert "seed 1002, -40 C: no t90_ramp_us line" in text
+    assert "-40 C: 0 of 2 failed, 1 gave no result, armed in 1," in text
 
 
 def test_crash_fails(monkeypatch, core):

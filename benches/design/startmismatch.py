@@ -22,7 +22,9 @@ DECK      = "benches/refstart.sp"
 PROCESS      = "ss"
 VDD          = "1.08"
 TEMPERATURES = ("-40", "125")
-FIGURES      = ("ok", "iref_ua", "s_ramp_v")
+FIGURES      = ("ok", "t90_ramp_us", "t90_restart_us", "i_ramp_ua", "i_restart_ua",
+                "flat_ramp_pct", "flat_restart_pct", "armed", "s_ramp_v")
+FLAGS        = ("ok", "armed")
 TIMEOUT      = 1800
 
 # The sign-off draws sample k of a row with seed k, and start_mismatch has 100
@@ -48,12 +50,13 @@ def samples(count, first_seed=FIRST_SEED):
 # Figures
 # ----------------------------------------------------------------------------
 def read_sample(text):
-    """ok, iref_ua and s_ramp_v of one refstart run; a missing or odd figure raises."""
+    """Figures of one refstart run; a missing or odd figure raises."""
     values, problems = read_figures(text, FIGURES)
     if problems:
         raise SampleError("; ".join(problems))
-    if values["ok"] not in (0.0, 1.0):
-        raise SampleError(f"ok = {values['ok']:g} is neither 0 nor 1")
+    for flag in FLAGS:
+        if values[flag] not in (0.0, 1.0):
+            raise SampleError(f"{flag} = {values[flag]:g} is neither 0 nor 1")
     return values
 
 
@@ -83,29 +86,49 @@ def run_sample(sample):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
+HEADER = ["seed", "temp_c", "ok", "t90_ramp_us", "t90_restart_us", "i_ramp_ua", "i_restart_ua",
+          "flat_ramp_pct", "flat_restart_pct", "armed", "s_ramp_v"]
+
+
 def sample_row(sample, result):
     values = result["values"]
-    return [sample.seed, sample.temp, f"{values['ok']:g}", f"{values['iref_ua']:.4g}", f"{values['s_ramp_v']:.4g}"]
+    return [sample.seed, sample.temp, f"{values['ok']:g}",
+            f"{values['t90_ramp_us']:.3g}", f"{values['t90_restart_us']:.3g}",
+            f"{values['i_ramp_ua']:.4g}", f"{values['i_restart_ua']:.4g}",
+            f"{values['flat_ramp_pct']:.2g}", f"{values['flat_restart_pct']:.2g}",
+            f"{values['armed']:g}", f"{values['s_ramp_v']:.3g}"]
+
+
+def temperature_line(temp, results):
+    """Failures, arming and the slowest times to 90 % at one temperature."""
+    values = [result["values"] for result in results if "values" in result]
+    failed = sum(value["ok"] != 1.0 for value in values)
+    missing = len(results) - len(values)
+    text = f"{temp} C: {failed} of {len(results)} failed"
+    if missing:
+        text += f", {missing} gave no result"
+    if values:
+        armed = sum(value["armed"] == 1.0 for value in values)
+        slowest_ramp = max(value["t90_ramp_us"] for value in values)
+        slowest_restart = max(value["t90_restart_us"] for value in values)
+        text += (f", armed in {armed}, t90 at most {slowest_ramp:.3g} us after the ramp"
+                 f" and {slowest_restart:.3g} us after the restart")
+    return text + "\n"
 
 
 def report(runs):
     """Text of the failed starts, the runs without a result and one line per temperature."""
-    header = ["seed", "temp_c", "ok", "iref_ua", "s_ramp_v"]
     failed = [sample_row(sample, result) for sample, result in runs
               if "values" in result and not started(result)]
     broken = [f"  seed {sample.seed}, {sample.temp} C: {result['failure']}\n"
               for sample, result in runs if "failure" in result]
 
-    text = "Failed starts\n\n" + format_table(header, failed) if failed else "No failed start\n"
+    text = "Failed starts\n\n" + format_table(HEADER, failed) if failed else "No failed start\n"
     if broken:
         text += "\nRuns without a result\n" + "".join(broken)
     text += "\n"
     for temp in TEMPERATURES:
-        results = [result for sample, result in runs if sample.temp == temp]
-        count = sum("values" in result and not started(result) for result in results)
-        missing = sum("failure" in result for result in results)
-        text += f"{temp} C: {count} of {len(results)} failed"
-        text += f", {missing} gave no result\n" if missing else "\n"
+        text += temperature_line(temp, [result for sample, result in runs if sample.temp == temp])
     return text, bool(broken)
 
 
