@@ -2,39 +2,76 @@ idd: enabled and power-down supply current
 .include circuits/tempfreq.spice
 vbench  vbench  0       {vdd}
 .csparam vhalf = {vdd/2}
+.csparam vsup = {vdd}
 
-* Enabled, fast speed
-vsupa   vdda    0       {vdd}
-vrefa   vrefas  0       {vref}
-rrefa   vrefas  vrefa   100
-vena    enain   0       pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-xena    ena     enain   vbench 0  sg13g2_inv_1
-xrga    rga     vbench  vbench 0  sg13g2_inv_1
-xa      vdda 0 vrefa ena rga outa  tempfreq
-xlda    outab   outa    vbench 0  sg13g2_inv_1
+* Enabled at ten, fast speed. The .control section adds the power-down once
+* the first-run length is known.
+.param  ten = 0.5u
+vsup    vdd     0       {vdd}
+vrefin  vrefs   0       {vref}
+rref    vrefs   vref    100
+ven     enin    0       pwl(0 {vdd} {ten} {vdd} {ten + 1n} 0)
+xen     en      enin    vbench 0  sg13g2_inv_1
+xrg     rg      vbench  vbench 0  sg13g2_inv_1
+xa      vdd 0 vref en rg out  tempfreq
+xld     outb    out     vbench 0  sg13g2_inv_1
 
-* Power-down, enable held low from the start
-vsupb   vddb    0       {vdd}
-vrefb   vrefbs  0       {vref}
-rrefb   vrefbs  vrefb   100
-xenb    enb     vbench  vbench 0  sg13g2_inv_1
-xrgb    rgb     vbench  vbench 0  sg13g2_inv_1
-xb      vddb 0 vrefb enb rgb outb  tempfreq
-xldb    outbb   outb    vbench 0  sg13g2_inv_1
+.save v(out) i(vsup)
+.include benches/include/first_run.sp
 
-.save v(outa) i(vsupa) i(vsupb)
+* Windows
+* The enabled current is averaged over six whole output periods, from rise 4
+* to rise 10 of out. The macro is powered down one first-run length after
+* enable, and a rise 10 after that gives no value, which fails the run. The
+* power-down current is averaged over tpd_window from tpd_settle after the
+* power-down, and counts as settled when the means of the window's two halves
+* differ by at most pd_drift_max. An unsettled window prints no pd_na. The
+* tail is slowest at ss, 125 C, where the window's mean lies 1.2 % above the
+* current 80 us after the power-down. pd_dc_na is the power-down current of
+* the operating point, before the enable, for comparison.
+.csparam ten          = {ten}
+.csparam tpd_settle   = 20u
+.csparam tpd_window   = 4u
+.csparam pd_drift_max = 0.005
 
-* The enabled current is averaged over six whole output periods, which end
-* within 40 us at ff, 125 C.
 .control
-tran 20n 40u
-meas tran t0 when v(outa)=$&vhalf rise=4
-meas tran t1 when v(outa)=$&vhalf rise=10
-meas tran ion avg i(vsupa) from=$&t0 to=$&t1
-meas tran ipd avg i(vsupb) from=20u to=40u
+op
+let ipd_dc = i(vsup)
+set pd_dc = $&ipd_dc
+let ten1  = ten + 1n
+let tpd   = ten + v(tfirst)
+let tpd1  = tpd + 1n
+let tstop = tpd + tpd_settle + tpd_window
+alter @ven[pwl] = [ 0 $&vsup $&ten $&vsup $&ten1 0 $&tpd 0 $&tpd1 $&vsup ]
+
+* The transient starts a new plot, so the times go on as variables.
+set tpd   = $&tpd
+set tstop = $&tstop
+tran 20n $&tstop
+let tfrom = $tpd + tpd_settle
+let thalf = tfrom + tpd_window/2
+
+* Enabled
+meas tran t0 when v(out)=$&vhalf rise=4
+meas tran t1 when v(out)=$&vhalf rise=10 to=$tpd
+meas tran ion avg i(vsup) from=$&t0 to=$&t1
 let on_ua = -ion*1e6
-let pd_na = -ipd*1e9
 echo "on_ua = $&on_ua"
-echo "pd_na = $&pd_na"
+
+* Power-down
+meas tran ipd   avg i(vsup) from=$&tfrom to=$tstop
+meas tran ipd_1 avg i(vsup) from=$&tfrom to=$&thalf
+meas tran ipd_2 avg i(vsup) from=$&thalf to=$tstop
+let pd_drift = (ipd_2 - ipd_1)/ipd
+let pd_drift_pct = pd_drift*100
+let pd_dc_na = -1e9*($pd_dc)
+echo "pd_drift_pct = $&pd_drift_pct"
+echo "pd_dc_na = $&pd_dc_na"
+if abs(pd_drift) le pd_drift_max
+  let pd_na = -ipd*1e9
+  echo "pd_na = $&pd_na"
+else
+  echo "idd: power-down current not settled, pd_na left out"
+end
 .endc
 .end

@@ -170,7 +170,15 @@ def test_deck_figures():
 def test_figures_read_past_measure_lines():
     values, problems = crossings.read_figures((CASES / "idd_output.txt").read_text(), ["on_ua", "pd_na"])
     assert problems == []
-    assert values == {"on_ua": 12.4316, "pd_na": 197.824}
+    assert values == {"on_ua": 19.9124, "pd_na": 18.9579}
+
+
+def test_unsettled_power_down_is_a_missing_figure():
+    names = crossings.deck_figures((REPO_ROOT / "benches" / "idd.sp").read_text())
+    assert names == ["on_ua", "pd_drift_pct", "pd_dc_na", "pd_na"]
+    values, problems = crossings.read_figures((CASES / "idd_unsettled.txt").read_text(), names)
+    assert values["on_ua"] == 27.6278
+    assert problems == ["no pd_na line"]
 
 
 def test_garbled_figures_fail():
