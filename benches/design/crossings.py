@@ -80,6 +80,10 @@ COMMAND_FIGURES = {
     "benches/start.py": ("t_enable_us", "t_restart_us", "t_ramp_us", "t_settle_us", "arm_v"),
 }
 
+# idd prints the power-down current only once it has settled, which it does
+# at 125 C (the temperature of idd_pd) and not in the cold crossings.
+PRINTED_AT = {"benches/idd.sp": {"pd_na": ("125",)}}
+
 
 def bench_name(deck):
     return Path(deck).stem
@@ -249,7 +253,8 @@ def run_command(script, crossing):
 def run_bench(deck, crossing):
     if deck in COMMAND_FIGURES:
         return run_command(deck, crossing)
-    names = deck_figures((ROOT / deck).read_text())
+    names = [name for name in deck_figures((ROOT / deck).read_text())
+             if crossing.temp in PRINTED_AT.get(deck, {}).get(name, (crossing.temp,))]
     environment = dict(os.environ)
     environment["CORE"] = str(EXTRACTED)
     for variable in ("RES", "CAP"):
