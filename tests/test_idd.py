@@ -1,35 +1,16 @@
 # ----------------------------------------------------------------------------
 # test_idd.py    idd deck on a behavioural top level
 # ----------------------------------------------------------------------------
-import os
-import re
-import subprocess
-
 import pytest
 
-from conftest import CASES
-from tempfreq.spice import REPO_ROOT, error_line, pdk_root, spiceinit
-
-FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
-TOP_INCLUDE = ".include circuits/tempfreq.spice\n"
+from conftest import CASES, bench_deck, kit_header, run_spice
+from tempfreq.spice import error_line
 PARAMETERS = {"period": 0.5e-6, "i_on": 20e-6, "i_pd": 100e-9, "i_tail": 50e-9, "tau_tail": 2e-6}
 
 
 def idd_deck(parameters):
-    title, body = (REPO_ROOT / "benches" / "idd.sp").read_text().split("\n", 1)
-    if TOP_INCLUDE not in body:
-        raise AssertionError(f"benches/idd.sp no longer holds {TOP_INCLUDE.strip()}")
-
-    models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
     values = " ".join(f"{name}={value:g}" for name, value in {**PARAMETERS, **parameters}.items())
-    header = (f".lib {models}/cornerMOSlv.lib mos_tt\n"
-              ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16\n"
-              ".temp 27\n"
-              ".param vdd=1.2 vref=0.6\n"
-              f".param {values}\n"
-              f".include {CASES / 'idd_top.spice'}\n"
-              ".include sg13g2_stdcell.spice\n")
-    return title + "\n" + header + body.replace(TOP_INCLUDE, "")
+    return bench_deck("idd", kit_header(lines=[f".param {values}", f".include {CASES / 'idd_top.spice'}"]))
 
 
 @pytest.fixture(scope="module")
@@ -38,15 +19,7 @@ def runs(tmp_path_factory):
 
     def run(name, **parameters):
         if name not in cache:
-            folder = tmp_path_factory.mktemp(name)
-            (folder / ".spiceinit").write_text(spiceinit())
-            (folder / "run.sp").write_text(idd_deck(parameters))
-            environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-            with (folder / "run.log").open("w") as log:
-                subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                               stdout=log, stderr=subprocess.STDOUT, timeout=300, check=False)
-            log = (folder / "run.log").read_text(errors="replace")
-            cache[name] = {name: float(value) for name, value in FIGURE_LINE.findall(log)}, log
+            cache[name] = run_spice(tmp_path_factory.mktemp(name), idd_deck(parameters))
         return cache[name]
 
     return run

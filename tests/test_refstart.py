@@ -2,17 +2,11 @@
 # test_refstart.py    refstart deck on behavioural stand-in cores
 # ----------------------------------------------------------------------------
 import math
-import os
-import re
-import subprocess
 
 import pytest
 
-from conftest import CASES
-from tempfreq.spice import REPO_ROOT, error_line, pdk_root, spiceinit
-
-FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
-TOP_INCLUDE = ".include circuits/tempfreq.spice\n"
+from conftest import CASES, bench_deck, kit_header, run_spice
+from tempfreq.spice import error_line
 GOOD = CASES / "refstart_good_core.spice"
 FAULTY = CASES / "refstart_faulty_core.spice"
 
@@ -31,32 +25,10 @@ GOOD_RESTART_US = TAU_RESTART*math.log(10)*1e6
 CRAWL_RAMP_US   = TAU_CRAWL/(1 + EPS)*math.log((0.9 + EPS)/(0.1*EPS))*1e6 - RAMP_LEAD_US
 
 
-def refstart_deck(core, parameters):
-    title, body = (REPO_ROOT / "benches" / "refstart.sp").read_text().split("\n", 1)
-    if TOP_INCLUDE not in body:
-        raise AssertionError(f"benches/refstart.sp no longer holds {TOP_INCLUDE.strip()}")
-
-    models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
-    values = " ".join(f"{name}={value:g}" for name, value in {**PARAMETERS, **parameters}.items())
-    header = (f".lib {models}/cornerMOSlv.lib mos_tt\n"
-              ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16\n"
-              ".temp 27\n"
-              ".param vdd=1.08 vref=0.6\n"
-              f".param {values}\n"
-              f".include {core}\n"
-              ".include sg13g2_stdcell.spice\n")
-    return title + "\n" + header + body.replace(TOP_INCLUDE, "")
-
-
 def run_refstart(folder, core, **parameters):
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(refstart_deck(core, parameters))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with (folder / "run.log").open("w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                       stdout=log, stderr=subprocess.STDOUT, timeout=300, check=False)
-    log = (folder / "run.log").read_text(errors="replace")
-    return {name: float(value) for name, value in FIGURE_LINE.findall(log)}, log
+    values = " ".join(f"{name}={value:g}" for name, value in {**PARAMETERS, **parameters}.items())
+    header = kit_header(vdd=1.08, lines=[f".param {values}", f".include {core}"])
+    return run_spice(folder, bench_deck("refstart", header))
 
 
 @pytest.fixture(scope="module")
