@@ -44,8 +44,17 @@ def test_slow_tail_leaves_out_the_power_down_current(runs):
 
 
 def test_late_edges_fail(runs):
-    # With 1.2 us periods rise 10 comes at 11.3 us, after the power-down at
-    # 9.45 us (first-run length at 27 C).
-    figures, log = runs("late", period=1.2e-6)
+    # With 5 us periods rise 10 comes at 45.5 us, after the bound of four
+    # first-run lengths from the enable (36.3 us at 27 C).
+    figures, log = runs("late", period=5e-6)
     assert error_line(log) is not None
     assert "on_ua" not in figures
+    assert "pd_na" not in figures
+
+
+def test_slower_edges_are_read(runs):
+    # With 2 us periods rise 10 comes at 18.5 us, past one first-run length.
+    figures, log = runs("slower", period=2e-6)
+    assert error_line(log) is None, log[-2000:]
+    assert figures["on_ua"] == pytest.approx(20, rel=0.005)
+    assert figures["pd_na"] == pytest.approx(100, rel=0.001)
