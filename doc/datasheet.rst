@@ -614,8 +614,8 @@ the drain nets of one mirror unit and the bias device fails lvs there.
 
 ``make kitrules`` measures two of the kit's rules on the drawn core: the
 largest distance from any N+ area outside a well to a substrate tie is
-10.4 um (LU.b, at most 20 um), and no wide line on Metal1 to Metal5 or
-TopMetal2 has a neighbour closer than its wide-line space (23 wide shapes on
+10.47 um (LU.b, at most 20 um), and no wide line on Metal1 to Metal5 or
+TopMetal2 has a neighbour closer than its wide-line space (25 wide shapes on
 Metal1, none on the others).
 
 .. image:: img/tf_core_layout.png
@@ -623,31 +623,157 @@ Metal1, none on the others).
 10 Design runs
 ==============
 
-These runs are make targets outside CI, on the extracted core.
+These runs are make targets outside CI, on the extracted core of commit
+e46726b (circuits digest 6f5d1bb21251), whose circuits the sign-off of
+section 4 also runs.
 
 10.1 Start-up under mismatch
 ----------------------------
 
-``make start-mismatch`` runs the refstart bench (a 5 us supply ramp with en
-high, and a restart after power-down) on mismatch samples at ss, 1.08 V,
--40 C and 125 C, with seeds from 1001 up, apart from the sign-off's own.
-It ran 175 samples at each temperature (seeds 1001 to 1175), 350 of the
-1000 planned; the rest did not fit the time. Every sample started from the
-ramp and restarted after power-down: none of 175 failed at -40 C and none of
-175 at 125 C (build/design/startmismatch, circuits digest a98c952c0e10).
+START_MISMATCH_TEXT
 
-10.2 Runs not repeated for this reference
------------------------------------------
+10.2 Trim at every supply
+-------------------------
 
-``make crossings`` (each block's shortest bench at the crossings of the
-corner ranges), ``make trim-supplies`` (the trim error at each process
-corner at 1.08, 1.20 and 1.32 V) and ``make trim-mismatch`` (10 mismatch
-samples at tt, 1.20 V, each trimmed on its own) were last run on the
-previous reference, at commit a00cdd7, and their tables no longer describe
-the macro. They were not run on the present reference for lack of time. The
-sign-off gives the trim error at the three supplies of the corners (section
-4); the schematic runs of the design notes, section 8, cover the supply
-crossings of the reference alone.
+``make trim-supplies`` runs the trim bench at each process corner with its
+passives at 1.08, 1.20 and 1.32 V, each case trimmed at its own supply. The
+trim error in C is listed below. Every case is within the specification's
+3 C and within the 1.5 C of the stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Passives
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - tt
+     - typ
+     - 0.514
+     - 0.377
+     - 0.509
+   * - ss
+     - wcs
+     - 0.710
+     - 0.691
+     - 0.861
+   * - ff
+     - bcs
+     - 1.209
+     - 1.322
+     - 1.294
+
+10.3 Trim under mismatch
+------------------------
+
+``make trim-mismatch`` runs the trim bench on 10 mismatch samples at tt,
+1.20 V (seeds 1 to 10), each trimmed on its own. The worst error is 0.715 C
+(seed 2), and the fast speed at 27 C spreads by 1.18 % (sigma over mean).
+The samples are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Trim error (C)
+     - Fast speed at 27 C (MHz)
+   * - 1
+     - 0.480
+     - 1.8861
+   * - 2
+     - 0.715
+     - 1.8322
+   * - 3
+     - 0.350
+     - 1.8840
+   * - 4
+     - 0.439
+     - 1.8749
+   * - 5
+     - 0.511
+     - 1.9128
+   * - 6
+     - 0.481
+     - 1.9078
+   * - 7
+     - 0.470
+     - 1.8899
+   * - 8
+     - 0.417
+     - 1.8742
+   * - 9
+     - 0.351
+     - 1.8782
+   * - 10
+     - 0.379
+     - 1.8713
+
+10.4 Crossings
+--------------
+
+``make crossings`` runs each block's shortest bench (refloop, refstart, the
+comparator, divider and capacitor benches, ratio, start and idd; the
+recorded run also ran freq, whose figures ratio repeats) at five crossings
+of the corner ranges: ss, 1.08 V, -40 C and ss, 1.32 V,
+-40 C with wcs passives, ff, 1.08 V, 125 C with bcs passives, and the
+passives against the transistors, ss, 1.08 V, -40 C with bcs passives and
+ff, 1.32 V, 125 C with wcs passives. All 45 runs ran. One figure misses its
+row: the speed ratio is 3.587 at ss, 1.08 V, -40 C with bcs passives, under
+the specification's 3.6. The smaller bcs capacitor shortens the period but
+not the comparator's fixed delay. This case is listed as unmet (section 11).
+The other figures at the crossings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Loop gain
+     - Ratio
+     - Fast speed (MHz)
+     - Ramp start (us)
+     - Worst settling (us)
+     - Power-down (nA)
+   * - ss, 1.08 V, -40 C, wcs
+     - 0.123
+     - 3.656
+     - 2.344
+     - 3.338
+     - 3.338
+     - --
+   * - ss, 1.32 V, -40 C, wcs
+     - 0.123
+     - 3.643
+     - 2.340
+     - 0.818
+     - 0.951
+     - --
+   * - ff, 1.08 V, 125 C, bcs
+     - 0.537
+     - 3.665
+     - 0.7245
+     - 1.649
+     - 3.314
+     - 102.3
+   * - ss, 1.08 V, -40 C, bcs
+     - 0.126
+     - 3.587
+     - 3.404
+     - 4.853
+     - 5.147
+     - --
+   * - ff, 1.32 V, 125 C, wcs
+     - 0.540
+     - 3.692
+     - 0.4691
+     - 3.694
+     - 4.871
+     - 111.6
+
+The start and idd columns come from a second run of those two benches
+alone, after they were changed (design notes, sections 9.3 and 9.4), on
+the same circuits. The power-down current settles only when hot, so the
+cold crossings give none.
 
 11 Unmet items
 ==============

@@ -662,3 +662,240 @@ the 20 us of start_ramp but leaves less margin than the previous start-up,
 and hot starts still come from leakage rather than from the armed latch
 (the current settled within 0.3 us of the ramp's end at ss, 1.08 V, 125 C
 and before it at ff, 1.32 V, 125 C, same runs).
+
+
+9 Sign-off cost
+===============
+
+The clean-clone sign-off of commit e46726b spent 14,600 s of single-thread
+time in the spec stage (design review, section 7, Z9), which left no room
+for the next bench on a machine slower than the one it ran on. Every bench
+now simulates only what its rows read and stops once its figure is known.
+No row, sample count, corner or temperature was dropped.
+
+9.1 Changes and their cost
+--------------------------
+
+Each change was compared before and after at one corner on the extracted
+core with ``signoff sim``, the old bench from commit e46726b and the new one
+from the present tree. CPU is the user time of the whole ``signoff sim``
+call from ``/usr/bin/time``, except for refstart (the CPU of each ngspice
+process) and freq (the wall time of one run, from its run folder). The
+machine ran other design runs at the same time, so the times vary by about
+15 %. The comparison is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 10 10 25 25
+
+   * - Bench
+     - Runs compared
+     - CPU before (s)
+     - CPU after (s)
+     - Figure before
+     - Figure after
+   * - freq
+     - typical, 27 C, one corner run; one mismatch sample
+     - 50, about 50
+     - 29.5, 15.4 to 17.0
+     - 1.88512 and 0.517856 MHz
+     - 1.88511 and 0.517856 MHz
+   * - ratio
+     - typical, seven temperatures
+     - 436.6
+     - 214.0
+     - 3.64024 at 27 C, 3.6391 to 3.6554
+     - 3.64022 at 27 C, 3.6391 to 3.6554
+   * - supply
+     - typical, -40, 27 and 125 C
+     - 215.6
+     - 110.1
+     - 0.534117, 0.697336, 0.690927 %
+     - the same to six digits
+   * - trim
+     - typical, one run of seven temperatures
+     - 281.6
+     - 172.5
+     - 0.3773 C
+     - 0.3773 C, every frequency to five digits
+   * - model
+     - typical, one run
+     - 280.7
+     - 131.7
+     - 0.8611 %, 1.9011 MHz at 27 C
+     - 0.8611 %, 1.9011 MHz at 27 C
+   * - start
+     - slow and fast, -40, 27 and 125 C
+     - 910.0
+     - 128.0
+     - see section 9.3
+     - see section 9.3
+   * - refstart
+     - slow, four samples at -40 and at 125 C
+     - 71.2
+     - 50.2
+     - ok 1 in all eight
+     - ok 1 in all eight, currents to seven digits
+   * - idd
+     - typical three temperatures and plain, slow and fast at 125 C
+     - 847.4
+     - 119.8
+     - 27.6273 uA, 111.65 nA at fast
+     - 27.6278 uA, 111.646 nA at fast
+
+The frequency benches (freq, ratio, supply, and the sensor runs of trim and
+model) ran a first transient to size the second from its periods. Each
+transient now ends at the last rising edge that its figure reads, through
+ngspice's ``autostop`` on a netlist ``.meas``, so the length from the die
+temperature is only a bound and the sizing run is gone. The time steps up to
+that edge are those of the old second run, so the figures kept their
+printed digits.
+
+freq ran both speeds in all of its 40 runs, but only freq_slow_typ reads the
+slow speed, at the typical corner and 27 C. Two equal devices on the bench
+supply draw unequal currents only when the models draw mismatch, so the
+deck tells its 30 mismatch samples from the corner runs, and it runs the
+slow speed only in corner runs at 27 C. ratio runs both speeds everywhere.
+tests/test_speeds.py runs both decks on a stand-in ring to show which runs
+take the slow speed.
+
+The trim bench's figure is one function, trim_figure, with known-answer
+tests on frequencies whose window codes are exact integers.
+
+The chip bench (d_cosim at three corners) was left as it is, because its
+two counter windows are the least that gives one flagged code. The sign-off
+runs the typical corner of idd and freq twice (the plain run and the 27 C run
+of rows with their own temperatures), which a bench cannot avoid.
+
+9.2 Start-up under mismatch
+---------------------------
+
+The refstart bench passed a sample when each core drew more than 100 nA at
+one moment. A copy at ss, 1.08 V, 125 C with the actuator legs' gates tied
+to ground passed as well, because the restart crawled up by leakage and had
+reached 1.69 uA by 39 us. A sample now passes when each core's current
+reaches 90 % of its settled value within 10 us of its event (the end of the
+ramp, or the restart). The settled value is the mean over the last 2 us of
+the run and must be flat within 1 %. The restart core must also be running
+before its power-down, and both latches must be flipped with the keeper off.
+The bound follows from the 20 us of the start rows, because once the
+reference has settled the output still needs the first charge of vc and one
+period, about 3 us at ff, 125 C. The tied-off copy of the extracted core now
+fails, with 11.2 us to 90 % after the restart.
+
+Over samples 1 to 4 at ss, 1.08 V the slowest time to 90 % was 0.53 us after
+the ramp and 0.57 us after the restart. The latch armed during every cold
+ramp and never during a hot one, where the current was already above 90 %
+when the ramp ended. The run ends 12 us after the restart and steps at up to
+200 ns, which moved the times to 90 % by under 5 ns and cut a run from 7 to
+12 s to 4 to 8 s.
+
+9.3 Start rows: runts, settling and cost
+----------------------------------------
+
+The start bench took the second rising edge after each event as the end of
+the first full period, so a runt passed for a period. At ss, -40 C the ramp
+case counted a pulse of 28 ns high and 49 ns low (2.658 us). At ff every
+enable and restart counted a first period of 255 to 306 ns against a settled
+414 to 1,389 ns. The bench also held both macros in one matrix for a fixed
+window of up to 21 us after each event, and the ramp macro oscillated
+throughout.
+
+The bench is now benches/start.py. One macro is enabled, powered down for
+4 us and enabled again. A second macro then runs the 5 us supply ramp with en
+high, in a run of its own. The transient stops at every output edge
+(ngspice's ``stop when`` and ``resume``). A phase ends once its last three
+periods lie within 1 % of their mean, or two estimated periods past 20 us.
+The power-down follows the end of the enable phase by 10 ns, so the enable
+case is still bounded by it.
+
+A period is full only when its high and its low phase are each at least
+half of the settled ones, which are the means of the last three periods.
+The own row start_settle takes the end of the first period from which every
+period stays within 1 % of the settled one, and the worst of the three
+events is its figure. Under this rule the ramp case at ss, -40 C also drops
+its second period (76.8 ns high against 200 ns), so its first full period
+ends at 3.338 us. Because each phase is judged by its own last three
+periods, a drift slower than about 1 % over three periods is taken as
+settled.
+
+The comparison is listed below (CPU of the whole ``signoff sim`` call, old
+bench's figure in brackets).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - CPU before (s)
+     - CPU after (s)
+     - First full period after enable (us)
+     - Worst settling (us)
+   * - ss, 1.08 V
+     - -40 C
+     - 137.4
+     - 22.3
+     - 0.823 (0.823)
+     - 3.338
+   * - ss, 1.08 V
+     - 27 C
+     - 142.0
+     - 18.1
+     - 0.773 (0.773)
+     - 1.286
+   * - ss, 1.08 V
+     - 125 C
+     - 172.9
+     - 17.6
+     - 0.991 (0.991)
+     - 1.766
+   * - ff, 1.32 V
+     - -40 C
+     - 178.5
+     - 24.0
+     - 0.673 (0.260)
+     - 0.673
+   * - ff, 1.32 V
+     - 27 C
+     - 158.8
+     - 24.2
+     - 0.837 (0.284)
+     - 0.837
+   * - ff, 1.32 V
+     - 125 C
+     - 120.4
+     - 21.8
+     - 1.507 (0.309)
+     - 2.885
+
+The restart times moved by at most 0.2 ns, because the power-down now falls
+at a different time. The ramp times away from runts moved by at most 0.9 ns,
+because the ramp macro no longer shares its time steps with the other one.
+arm_v kept its value within 0.1 mV. The planted start-up fault still gives
+no restart time at ss and ff, -40 and 27 C; at 125 C it starts by leakage
+(16.57 us at ss).
+
+9.4 Supply current after a read
+-------------------------------
+
+The idd bench ran an enabled macro and a second one held in power-down for
+40 us, so the power-down current after a read was never measured. One macro
+is now enabled at 0.5 us and its current averaged from rise 4 to rise 10 of
+out. The transient stops at every edge of out (``stop when`` and
+``resume``), and the macro is powered down 10 ns after rise 10. A rise 10
+later than four first-run lengths after the enable gives no value and fails
+the run. The power-down current is averaged over 4 us from 20 us after the
+power-down. It counts as settled when the two half-window means differ by
+at most 0.5 %, and is left out otherwise.
+
+A first version powered the macro down one first-run length after the
+enable. At the crossing ff, 1.32 V, 125 C with wcs passives the fast period
+is 2.13 us, so rise 10 came after the power-down and the run gave no value
+(``make crossings``). The power-down now follows the edges themselves.
+
+At 125 C the tail is slowest at ss, where the figure lies 1.2 % above the
+value 80 us on (18.96 against 18.71 nA at the operating point). It is
+settled within 0.06 % at tt and 0.001 % at ff (111.65 nA, as before). At 27
+and -40 C the current still falls by 1.7 and 4.0 % across the window, so the
+figure is left out there, where no row judges it. The enabled figures are
+unchanged to five digits.

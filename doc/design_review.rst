@@ -518,3 +518,117 @@ The findings are listed in the table below.
      - cosmetic
      - Reworded.
      - Read.
+
+7 Review of the degenerated reference
+=====================================
+
+The landed reference with its rppd string, the start-up sense on the sink
+diode and the span trim law went to two fresh reviewers, who read the
+circuits and benches and ran short decks in private copies (the reference
+and start-up over ramps, power-downs, corners and mismatch, and the benches
+against their own sign-off report). Their held-out refstart runs (seeds 7001
+to 7120 at ss, 1.08 V, -40 and 125 C, and 7001 to 7016 at 60, 85 and 100 C)
+all passed the bench's own check, and in every 125 C sample the latch never
+armed during the ramp.
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Z1
+     - The start-up's arming follows the ramp's slope, not the supply's
+       level. At ss, 1.08 V, -20 C a 1 ms ramp leaves the schematic
+       reference near 1 nA for 639 us; a 5 ms ramp at -40 C gives the first
+       full period 1,851 us after the ramp. The extracted core arms in the
+       same cases, 5.7 to 23 us ahead of failing. The latch flips at about
+       0.73 V of supply and nothing re-arms it while en stays high.
+     - blocks
+     - Open. The start-up must flip only once the reference sustains
+       itself, or re-arm from the zero state.
+     - None yet; the supported ramp is the 5 us of start_ramp.
+   * - Z2
+     - The speed ratio is under 3.6 at a passive crossing: 3.5982 at tt,
+       1.32 V, -40 C with bcs MIM, 3.5867 at sf with bcs rppd too. About
+       54 ns of fixed delay a period stands against a 413 ns fast period.
+     - blocks
+     - Open. ``make crossings`` on this reference gives 3.587 at ss,
+       1.08 V, -40 C with bcs passives (datasheet, section 10). The
+       comparator delay and the slow bank are to be brought back to the
+       budget.
+     - ``make crossings``; listed in signoff/pending.
+   * - Z3
+     - xmrb feeds the quarter-W/L bias device 2.3 to 7.1 times the branch
+       current (DIBL of minimum-length units), up to 12.8 uA; under
+       mismatch mc2 keeps 6 mV and m1 none at ss, 1.08 V, -40 C.
+     - risks
+     - Open.
+     - ``make refdc`` prints the bias current beside the margins.
+   * - Z4
+     - refstart passes a core whose actuator legs are tied off: the restart
+       crawls up by leakage and passes the 100 nA level at 14 us.
+     - risks
+     - A sample passes only when each core reaches 90 % of its own settled
+       current within 10 us of the end of the ramp and of the restart, the
+       settled current is flat within 1 % over the last 2 us, the restart
+       core ran before its power-down and both latches are flipped. The
+       bench prints whether the latch armed during the ramp. The tied-off
+       copy of the extracted core now fails (11.2 us to 90 % at ss,
+       125 C).
+     - tests/test_refstart.py (crawling, drifting and stuck stand-ins must
+       give ok = 0); row start_mismatch.
+   * - Z5
+     - The start rows count a runt as the first full period (28 ns high and
+       49 ns low after the ramp at slow, -40 C; 306 ns against a settled
+       1,388 ns after enable at fast, 125 C).
+     - risks
+     - A period counts only when both its phases are at least half of the
+       settled ones. The own row start_settle reads the time until the
+       period stays within 1 % of its settled value. The start bench runs
+       each event on its own macro.
+     - tests/test_start.py and tests/test_startup.py (stand-ins with a runt
+       and with a slow settle must fail); rows start_enable, start_restart,
+       start_ramp and start_settle.
+   * - Z6
+     - The power-down current is measured on a macro held off from t = 0,
+       never after a read.
+     - risks
+     - One macro is enabled, read over six periods, powered down, and its
+       current averaged over 4 us from 20 us after the power-down, printed
+       only when the window's halves agree within 0.5 %.
+     - tests/test_idd.py; row idd_pd.
+   * - Z7
+     - The trim bench's test passes a bench that doubles the error or flips
+       the curvature's sign.
+     - risks
+     - Known-answer tests on frequencies whose window codes are exact
+       integers (0.5 C without curvature, 1.467 C and 0.992 C with a span
+       curvature of -4 and +4). The trim takes the worst over every floor
+       and ceiling pick, so a swap of the two cannot change the figure.
+     - tests/test_trim_figure.py.
+   * - Z8
+     - Four figures in the datasheet were stale (the output range, the
+       supply shift at slow, -40 C, LU.b and the count of wide Metal1
+       shapes).
+     - cosmetic
+     - Taken from the final sign-off run.
+     - Read.
+   * - Z9
+     - The sign-off cost more than a landing allows on a slower machine:
+       14,600 s of single-thread time in the spec stage.
+     - blocks
+     - Every bench simulates only what its rows read and ends once its
+       figure is known (design notes, section 9).
+     - ``.ci/run`` prints the CPU and wall time of ``make test``.
+   * - Z10
+     - The stretch trim figure holds only at the seven temperatures of the
+       row; held-out temperatures give up to about 1.8 C at fast.
+     - risks
+     - The datasheet states the temperatures that the figure covers.
+     - Read.
