@@ -630,7 +630,19 @@ section 4 also runs.
 10.1 Start-up under mismatch
 ----------------------------
 
-START_MISMATCH_TEXT
+``make start-mismatch`` runs the refstart bench (a 5 us supply ramp with en
+high, and a restart after power-down, on tf_core with its macro loads) on
+mismatch samples at ss, 1.08 V, -40 C and 125 C, with seeds 1001 to 1500 at
+each temperature, apart from the sign-off's own. A sample passes when both
+cores reach 90 % of their own settled current within 10 us of the end of
+the ramp and of the restart, with both latches flipped (design notes,
+section 9.2). None of the 1000 samples failed. At -40 C the latch armed
+during every ramp, and the current reached 90 % at most 3.94 us after the
+ramp and 0.616 us after the restart. At 125 C the latch armed in none of the
+500 ramps, and the current was already above 90 % at the ramp's end in every
+one, having left its zero state by leakage; it reached 90 % at most
+0.577 us after the restart (build/design/startmismatch, circuits digest
+6f5d1bb21251).
 
 10.2 Trim at every supply
 -------------------------
