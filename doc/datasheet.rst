@@ -121,7 +121,9 @@ start-up, a sleep or a change of speed. Every later window updates code and
 pulses valid, so a window that holds a sleep or a wake is never reported. An
 edge of sens enters the count two to three clock cycles after it arrives,
 which shifts every window by the same amount. The output must stay at or below 12 MHz for
-the 50 MHz sampling; the sensor's range is 0.28 to 3.9 MHz (section 4). The
+the 50 MHz sampling; the sensor's output spans 0.720 to 2.418 MHz at the
+sign-off corners (section 4) and 0.469 to 3.404 MHz at the crossings
+(section 10.4). The
 2^19 window saturates only with sens at half the clock.
 
 The counter passes the kit's stock OpenROAD flow (``make flow``, one script
@@ -153,7 +155,7 @@ the 20 ns clock.
 =================
 
 The figures below come from the sign-off run of a clean-clone ``.ci/run`` on
-commit dafbc8d (``make test``, which runs ``signoff run
+commit c32770b (``make test``, which runs ``signoff run
 signoff/tempfreq.toml``). In every row the core is the netlist extracted from
 its layout; the divider, capacitor and comparator are schematics with
 estimated wire loads, and the counter is the RTL in Icarus. The corners are
@@ -211,19 +213,25 @@ the slow one at -40 C and the fast one at 125 C.
      - -40, 27 and 125 C
      - 0.72 us
      - 0.99 us
-     - 0.31 us
+     - 1.51 us
      - at most 20 us
    * - First full period after restart
      - -40, 27 and 125 C
      - 0.71 us
      - 0.98 us
-     - 0.31 us
+     - 1.51 us
      - at most 20 us
    * - First full period after a supply ramp
      - -40, 27 and 125 C
      - 1.07 us
-     - 2.66 us
+     - 3.34 us
      - 2.68 us
+     - at most 20 us
+   * - Period within 1 % of settled, after each of the three (own row)
+     - -40, 27 and 125 C
+     - 1.67 us
+     - 3.34 us
+     - 2.88 us
      - at most 20 us
    * - Loop gain of the reference
      - -40, 27 and 125 C
@@ -246,7 +254,7 @@ the slow one at -40 C and the fast one at 125 C.
    * - Power-down supply current
      - 125 C
      - 41.2 nA
-     - 18.7 nA
+     - 19.0 nA
      - 111.6 nA
      - at most 250 nA
    * - Error after two-point trim
@@ -274,9 +282,11 @@ and restarted in every one of 200 samples at ss, 1.08 V, -40 and 125 C
 speed at tt, 27 C has a sigma over mean of 1.59 % over 30 samples, against
 the 1.5 % of the stretch row freq_sigma, which is missed.
 
-At the slow corner and -40 C the output frequency moves 0.24 % a degree
-(trim bench of the same run, -40 to -20 C), so the 0.57 % supply shift there
-is about 2.4 C of temperature for a part trimmed at another supply. The trim rows trim at the supply of use.
+At the slow corner the supply shift is 0.150 % at -40 C, where the output
+frequency moves 0.24 % a degree (trim bench of the same run, -40 to -20 C),
+about 0.6 C for a part trimmed at another supply, and 0.575 % at 125 C, where
+it moves 0.49 % a degree (85 to 125 C), about 1.2 C. The trim rows trim at
+the supply of use.
 
 5 Power-down current
 ====================
@@ -285,8 +295,10 @@ In power-down every device with a terminal on vdd carries leakage only. The
 table below lists them at 125 C, where the leakage is largest, from ``make
 pdleak`` (schematic, a 4 us transient with en low, on the circuits of commit
 dafbc8d). The supply current is close to the idd row on the extracted core
-(111.6 nA at fast). Devices under 0.5 nA at every corner are summed in one
-line.
+(111.6 nA at fast). The idd bench measures its figure after a read: the
+macro is enabled, runs six periods, is powered down, and its current is
+averaged from 20 to 24 us after the power-down, once it has settled. Devices
+under 0.5 nA at every corner are summed in one line.
 
 The devices that carry 1 nA or more at ff, 1.32 V are listed below.
 
@@ -413,13 +425,27 @@ cold. At 125 C the latch does not arm during a ramp, and the reference
 leaves its zero state by leakage, within 0.3 us of the ramp's end in the
 schematic runs of the design notes, section 8.5.
 
+The start bench runs each event on a macro of its own. A full period runs
+from one rising edge of out to the next, and counts only when its high and
+its low phase are each at least half of the settled ones, so a runt after a
+start is never taken for the first period. The settled period is the mean
+of the last three, and the own row start_settle reads the time until every
+period stays within 1 % of it. Each run stops once three periods have
+stayed within 1 %.
+
 The curves below are the start bench's waveforms at the fast corner (ff,
-1.32 V, 125 C, extracted core, sign-off run of commit dafbc8d). The upper
-panel shows an enable, a power-down and a restart, the lower one a 5 us
-supply ramp with en high. The first full period ends 0.31 us after enable,
-0.31 us after the restart and 2.68 us after the end of the 5 us ramp. The
-output rises at enable, because vc starts below the lower threshold, so the
-first full period ends at its second rising edge.
+1.32 V, 125 C, extracted core, sign-off run of commit c32770b). The upper
+panel shows an enable, a power-down after the output has settled and a
+restart 4 us later, the lower one a 5 us supply ramp with en high. The
+output rises at enable, because vc starts below the lower threshold, and
+its first high phase is a runt. The first full period ends 1.51 us after
+enable, 1.51 us after the restart and 2.68 us after the end of the ramp, and
+the period is settled 2.88 us after enable.
+
+The supported start conditions are an enable from power-down, a restart
+after a power-down of 4 us or more, and a supply ramp of 5 us with en high.
+Slower supply ramps are not covered: the latch's arming follows the ramp's
+slope (design review, section 7, Z1).
 
 .. image:: img/startup.png
 
@@ -445,8 +471,13 @@ of that reference at a tested corner. Its first sizing was then changed after
 its trim runs at the tested corners had shown a knee at the fast corner
 (design notes, section 8.4), and c0 was fitted again on new calibration runs.
 
+The trim figures cover the seven temperatures of the trim rows, -40, -20,
+0, 27, 50, 85 and 125 C. Temperatures between them were not run in the
+project; the fast corner's frequency falls steeply above 100 C (design
+notes, section 8.4), so the error there can be larger than at the seven.
+
 The curves below come from the trim bench of the sign-off run of commit
-dafbc8d (extracted core). The frequencies at both speeds come from the ratio
+c32770b (extracted core). The frequencies at both speeds come from the ratio
 bench of the same run.
 
 .. image:: img/frequency.png
@@ -790,31 +821,30 @@ cold crossings give none.
 11 Unmet items
 ==============
 
-No binding row of the specification is missed, and signoff/pending is empty
-(sign-off run of section 4). The stretch row freq_sigma is 1.59 % against
-1.5 %; trim_error_stretch is met. The items below are left open.
+No row of the sign-off is missed (sign-off run of section 4). The stretch
+row freq_sigma is 1.59 % against 1.5 %; trim_error_stretch is met. The items
+below are left open, and signoff/pending lists each of them with its figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
+   * - Speed ratio at a passive crossing
+     - 3.587 at ss, 1.08 V, -40 C with bcs passives (section 10.4), under
+       the specification's 3.6
    * - Saturation margins
-     - m1 keeps 9 mV, the composite's lower part m1b, the sink ns, and the
-       diode-side pair mp1 and mc1 when hot are below the 30 mV target
-       (design notes, section 8.3).
-   * - Start-up during a cold supply ramp
-     - the latch flips at about 0.73 V of supply, and the current settles up
-       to 9.9 us after the ramp at ss, 1.08 V, -40 C (design notes, 8.5)
-   * - Arming when hot
-     - the latch does not arm during a ramp at 125 C; hot starts come from
-       leakage
+     - m1 keeps 9 mV and m1b, the sink ns and the diode-side cascode mc1
+       are below zero, against the 30 mV target; the sink and mc1 cannot
+       reach it by sizing (design notes, section 8.6)
+   * - Start-up after a slow supply ramp
+     - only the 5 us ramp is covered; the latch's arming follows the
+       ramp's slope, and it does not arm during a ramp at 125 C, where the
+       reference leaves its zero state by leakage (section 10.1)
+   * - Cascode bias current
+     - set by DIBL in xmrb, 2.3 to 7.1 times the branch current
    * - Matching
-     - MR is 2.1 um2, short of the 5 um2 that would bring freq_sigma near
-       3 %
-   * - Design runs
-     - crossings, trim over supplies and trim over mismatch not repeated for
-       this reference; the start-up run is short of 1000 samples (section 10)
+     - MR is 2.1 um2, short of the 5 um2 that the spread budget asked for
    * - Drawing
      - only tf_core is drawn; tf_div, tf_cap, tf_comp and the top level keep
        their estimated wire loads, and there is no layout or LVS of the whole

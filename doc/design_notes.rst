@@ -664,6 +664,47 @@ and hot starts still come from leakage rather than from the armed latch
 and before it at ff, 1.32 V, 125 C, same runs).
 
 
+8.6 Saturation margins at the ends of the range
+-----------------------------------------------
+
+``make refdc`` on the chosen reference (schematic) leaves four devices under
+the 30 mV target: m1 (+9 mV) and m1b (-28 mV) at ss, 1.08 V, -40 C, the sink
+ns (-37 mV at ss, 1.08 V, 125 C) and the diode-side cascode mc1 (-131 mV at
+ff, 1.32 V, 125 C).
+
+At ss, 1.08 V, -40 C the two parts of M1 share one headroom, VDD - VSG(mp1)
+- c + (VGS - VDS,sat of the lower part) - VDS,sat of the upper part. It is
+-19 mV in the chosen sizing, against the 60 mV that 30 mV on each part
+needs, and the width of the upper part only divides it. A shorter lower part
+has a higher threshold at the same VDS,sat, and at a width that holds the
+hot current it gains 46 mV at L = 2 um and 59 mV at 1 um. The rest needs
+the mirror at W/L 18 or more. These figures come from DC sweeps of 24
+sizings of the schematic in a private copy (``refdc``), each with a trim
+estimate from the branch current at the seven trim temperatures.
+
+The sizing with the most margin met every refdc condition: an upper part of
+200 by 2 um, a lower part of 4 by 1.2 um, four 108 um rppd units, the mirror
+at 44 by 2 um and its bias device at 6.1 by 2 um. It costs the lower part
+its matching area (4.8 um2 instead of 140 um2, about six times the
+threshold spread), raises the hot loop gain from 0.53 to 0.58, leaves mp1
+21.5 mV at ff, 1.08 V, 125 C, and with the committed curvature moves the DC
+trim estimate from 0.58, 0.87 and 1.46 C to 1.78, 1.31 and 2.45 C (tt, ss,
+ff). It was not adopted, because the lower part's area sets the spread of
+the frequency and the trim would have to be fitted again. m1 and m1b stay
+under the target, and the composite M1 stays for the supply rejection of
+section 8.3.
+
+The sink and the diode-side cascode cannot reach 30 mV by sizing. At 125 C
+the kit's VDS,sat does not fall below 0.140 V (about 4.1 UT) for any NMOS
+size from 2 to 512 um wide and 0.5 to 16 um long, against the 0.148 V that
+vc = 0.15 V leaves on the sink's drain, so the best sink keeps 5 to 8 mV.
+30 mV would need the lower threshold near 0.175 V. The diode-side pair
+needs a VSG of at least 0.35 V at ff, 1.32 V, 125 C, and the mirror gives
+0.21 V; no W/L from 0.25 to 18 closes it, and only a change of topology
+(no cascode on the diode side, or a level-shifted mirror gate) would. Both
+stay as they are, and the rows that they bear on (trim_error, ratio and
+supply_shift) are met.
+
 9 Sign-off cost
 ===============
 
@@ -899,3 +940,15 @@ settled within 0.06 % at tt and 0.001 % at ff (111.65 nA, as before). At 27
 and -40 C the current still falls by 1.7 and 4.0 % across the window, so the
 figure is left out there, where no row judges it. The enabled figures are
 unchanged to five digits.
+
+9.5 The whole sign-off
+----------------------
+
+The clean-clone ``.ci/run`` of commit c32770b, with an empty HOME on 8 cores
+and with two design runs of two ngspice processes each beside it for part
+of the time, took 15 min 26 s. ``make test`` took 5,557 s of CPU (5,445 s
+user, 112 s system) and 15 min 24 s of wall time, against 7,500 s and 20
+minutes; the spec stage of tempfreq took 782 s and its four faults 82 s.
+Every row was met, with SIGNOFF PASS on both configurations. A clean-clone
+run of commit e46726b with the earlier benches took 231 min of user CPU
+(design review, section 7).

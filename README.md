@@ -15,7 +15,7 @@ off-chip by a two-point trim. An event-free Verilog-A model, whose terms come
 from block runs, stands in for the macro in long logic simulations. A
 restartable static start-up, which senses a copy of the reference current,
 brings the reference up at every enable, after every power-down and after a
-supply ramp, and draws nothing once the reference runs.
+5 us supply ramp, and draws nothing once the reference runs.
 
 ```
     vref ──> [ tf_div ] ──vh,vl──> [ tf_comp ] ──> out
@@ -46,7 +46,7 @@ the macro simulates its extracted netlist.
 ## 2 Results
 
 The figures below come from a clean-clone run of `.ci/run` on commit
-dafbc8d, which runs `make test`: `signoff run signoff/tf_core.toml` (the
+c32770b, which runs `make test`: `signoff run signoff/tf_core.toml` (the
 drawn core) and `signoff run signoff/tempfreq.toml` (the macro). In every row
 of the macro tf_core is the netlist extracted from its layout, and tf_div,
 tf_cap and tf_comp are schematics with estimated wire loads. The sign-off's
@@ -63,9 +63,10 @@ value over the corners and temperatures of its row; the corners are tt at
 | ratio | 3.6 to 4.4 | 3.610 to 3.664 | fast, -40 C | met |
 | supply_shift | at most 2 % | 0.96 % | fast, 27 C | met |
 | supply_shift_extremes (own row) | at most 2 % | 0.88 % | fast, -40 C | met |
-| start_enable | at most 20 us | 0.99 us | slow, 125 C | met |
-| start_restart | at most 20 us | 0.98 us | slow, 125 C | met |
-| start_ramp | at most 20 us | 2.68 us | fast, 125 C | met |
+| start_enable | at most 20 us | 1.51 us | fast, 125 C | met |
+| start_restart | at most 20 us | 1.51 us | fast, 125 C | met |
+| start_ramp | at most 20 us | 3.34 us | slow, -40 C | met |
+| start_settle (own row) | at most 20 us | 3.34 us | slow, -40 C | met |
 | start_mismatch | none of 100 samples fails to start or restart | none of 200 | slow, -40 and 125 C | met |
 | ref_loop_gain | at most 0.8 | 0.536 | fast, 125 C | met |
 | idd_on | at most 40 uA | 27.6 uA | typical, 27 C | met |
@@ -83,20 +84,28 @@ value over the corners and temperatures of its row; the corners are tt at
 | flow_setup_slack | at least 0 ns | 8.75 ns | slow and fast, 5 % derate | met |
 | flow_hold_slack | at least 0 ns | 0.110 ns | slow and fast, 5 % derate | met |
 
-Both configurations sign off with SIGNOFF PASS, and signoff/pending is
-empty. The drawn core (signoff/tf_core.toml) passes DRC and LVS, its
-extracted loop gain is 0.536 at fast, 125 C, and its area is 17,976 um2.
-`make kitrules` gives 10.47 um as the largest distance from N+ outside a
-well to a substrate tie (LU.b, at most 20 um), and no wide line on Metal1 to
-Metal5 or TopMetal2 has a neighbour closer than its rule. The four planted
-faults fail as they must: a start-up that pulls only the mirror gate fails
-start_restart (6 of 9 runs give no value), a patch that swaps the drain nets
-of a mirror unit and the bias device fails lvs, a divider tap moved by one
-unit fails freq_fast_typ and the model's own row (1.314 MHz on the
-transistors and 1.315 MHz in the model at 27 C), and a counter that counts
-both edges of its input fails counter_bench (22 failures). The stretch row
-freq_sigma is missed by 0.09 %. The curves below are from the ratio, trim
-and start benches of the same run, written by `scripts/plot-datasheet`; the
+Both configurations sign off with SIGNOFF PASS. The drawn core
+(signoff/tf_core.toml) passes DRC and LVS, its extracted loop gain is 0.536
+at fast, 125 C, and its area is 17,976 um2. `make kitrules` gives 10.47 um
+as the largest distance from N+ outside a well to a substrate tie (LU.b, at
+most 20 um), and no wide line on Metal1 to Metal5 or TopMetal2 has a
+neighbour closer than its rule. The four planted faults fail as they must: a
+start-up that pulls only the mirror gate fails start_restart, a patch that
+swaps the drain nets of a mirror unit and the bias device fails lvs, a
+divider tap moved by one unit fails freq_fast_typ and the model's own row,
+and a counter that counts both edges fails counter_bench. The stretch row
+freq_sigma is missed by 0.09 %.
+
+A first full period counts only when both its phases are at least half of
+the settled ones, so a runt after a start is never taken for a period; this
+moved the start figures at the fast corner from about 0.3 us to 1.5 us. The
+design runs outside CI (datasheet, section 10) give a trim error of at most
+1.32 C at every process corner and supply, none of 1,000 mismatch samples
+failing to start or restart, and one figure missed at a crossing: the speed
+ratio is 3.587 at ss, 1.08 V, -40 C with bcs passives. That case and the
+design targets not reached are listed in signoff/pending, which the
+sign-off does not judge. The curves below are from the ratio, trim and
+start benches of the same run, written by `scripts/plot-datasheet`; the
 layout plot is written by `scripts/plot-layout`. doc/datasheet.rst holds the
 figures at each corner.
 
@@ -142,8 +151,12 @@ through d_cosim), the stock OpenROAD flow in `$FLOW_HOME` places and routes
 it, and the models are the ones in `$PDK_ROOT/ihp-sg13g2`.
 `scripts/plot-datasheet` also needs matplotlib. CI installs what it needs,
 runs `make sim` in a fresh clone of its own, then runs the unit tests, draws
-the core and signs off both configurations. On the present machine the
-clean clone of commit dafbc8d took 1 h 48 min with an empty HOME, against a
-budget of 30 minutes (20 min on the earlier machine): every bench runs two
-to four times slower here, and no bench was shortened to win the time back
-(design notes, section 4.6). `make sim` now runs beside the tests.
+the core and signs off both configurations, and prints the CPU and wall time
+of `make test` last. On the clean clone of commit c32770b, with an empty
+HOME on 8 cores, `make test` took 5,557 s of CPU (user and system) and
+15 min 24 s of wall time, and the whole `.ci/run` 15 min 26 s, against a
+budget of 7,500 s and 20 minutes. Later additions must fit within the same
+budget. A clean-clone run of commit e46726b, with the benches as they were,
+took 231 min of user CPU (design review, section 7); each bench now
+simulates only what its rows read and stops once its figure is known
+(design notes, section 9).
