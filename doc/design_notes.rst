@@ -945,8 +945,8 @@ unchanged to five digits.
 ----------------------
 
 The clean-clone ``.ci/run`` of commit c32770b, with an empty HOME on 8 cores
-and with two design runs of two ngspice processes each beside it for part
-of the time, took 15 min 26 s. ``make test`` took 5,557 s of CPU (5,445 s
+and with a design run of at most two ngspice processes beside it, took
+15 min 26 s. ``make test`` took 5,557 s of CPU (5,445 s
 user, 112 s system) and 15 min 24 s of wall time, against 7,500 s and 20
 minutes; the spec stage of tempfreq took 782 s and its four faults 82 s.
 Every row was met, with SIGNOFF PASS on both configurations. A clean-clone
