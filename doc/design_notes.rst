@@ -722,6 +722,8 @@ core with ``signoff sim``, the old bench from commit e46726b and the new one
 from the present tree. CPU is the user time of the whole ``signoff sim``
 call from ``/usr/bin/time``, except for refstart (the CPU of each ngspice
 process) and freq (the wall time of one run, from its run folder). The
+power-down figure at 125 C moved because it is now read after a read rather
+than on a macro held off from the start (section 9.4). The
 machine ran other design runs at the same time, so the times vary by about
 15 %. The comparison is listed below.
 
@@ -778,11 +780,17 @@ machine ran other design runs at the same time, so the times vary by about
      - ok 1 in all eight
      - ok 1 in all eight, currents to seven digits
    * - idd
-     - typical three temperatures and plain, slow and fast at 125 C
-     - 847.4
-     - 119.8
-     - 27.6273 uA, 111.65 nA at fast
-     - 27.6278 uA, 111.646 nA at fast
+     - typical, plain and three temperatures
+     - 639.5
+     - 57.2
+     - 27.627 uA at 27 C, 41.175 nA at 125 C
+     - 27.628 uA at 27 C, 41.198 nA at 125 C
+   * - idd
+     - fast, plain and three temperatures
+     - 524.1
+     - 60.6
+     - 111.65 nA at 125 C
+     - 111.65 nA at 125 C
 
 The frequency benches (freq, ratio, supply, and the sensor runs of trim and
 model) ran a first transient to size the second from its periods. Each
