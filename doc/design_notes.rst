@@ -957,6 +957,9 @@ and with a design run of at most two ngspice processes beside it, took
 15 min 26 s. ``make test`` took 5,557 s of CPU (5,445 s
 user, 112 s system) and 15 min 24 s of wall time, against 7,500 s and 20
 minutes; the spec stage of tempfreq took 782 s and its four faults 82 s.
-Every row was met, with SIGNOFF PASS on both configurations. A clean-clone
+Every row was met, with SIGNOFF PASS on both configurations. A second
+clean-clone run on commit e3ae68a, after only the documents and
+signoff/pending had changed and with nothing else running, took 5,544 s of
+CPU and 13 min 49 s of wall time for ``make test``. A clean-clone
 run of commit e46726b with the earlier benches took 231 min of user CPU
 (design review, section 7).

@@ -155,8 +155,10 @@ the core and signs off both configurations, and prints the CPU and wall time
 of `make test` last. On the clean clone of commit c32770b, with an empty
 HOME on 8 cores, `make test` took 5,557 s of CPU (user and system) and
 15 min 24 s of wall time, and the whole `.ci/run` 15 min 26 s, against a
-budget of 7,500 s and 20 minutes. Later additions must fit within the same
-budget. A clean-clone run of commit e46726b, with the benches as they were,
+budget of 7,500 s and 20 minutes. A second clean-clone run on commit
+e3ae68a, after only the documents and signoff/pending had changed, took
+5,544 s and 13 min 49 s, again with SIGNOFF PASS on both configurations.
+Later additions must fit within the same budget. A clean-clone run of commit e46726b, with the benches as they were,
 took 231 min of user CPU (design review, section 7); each bench now
 simulates only what its rows read and stops once its figure is known
 (design notes, section 9).
