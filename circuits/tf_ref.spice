@@ -23,12 +23,13 @@ xmp2    s2    a     vdd   vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 copy 
 xmc2    c     b     s2    vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 cascode, 36 mV margin at ss/1.08 V/-40 C
 
 * Cascode bias
-* The quarter-W/L device is fed by a copy of MR made of its own units, which
-* carries more than the branch current because of DIBL in the copy. The extra
-* current buys saturation margin for the mirror without changing its W/L.
-xmpb    b     b     vdd   vdd  sg13_lv_pmos w=4.5u  l=2u  ng=1       $ quarter of the mirror W/L
-xmrb    b     d     fb    vss  sg13_lv_nmos w=44u   l=0.13u ng=8     $ eight MR units, 2.3 to 7 times the branch current (DIBL)
-xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 8 uA
+* The bias device takes twice the branch current from a copy of the sink
+* diode. Its W/L splits the mirror's headroom between the cold end, where c
+* is high and mc2 needs it, and the hot end, where the mirror devices sit in
+* weak inversion and need about 4 UT each.
+xmpb    b     b     vdd   vdd  sg13_lv_pmos w=3.8u  l=2u  ng=1       $ W/L 1.9, density 9.5 times the mirror's
+xmb     b     e     fb    vss  sg13_lv_nmos w=16u   l=8u  ng=4       $ two sink diode units, twice the branch current
+xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 6 uA
 
 * ----------------------------------------------------------------------------
 * NMOS pair and MOS resistor

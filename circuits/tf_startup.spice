@@ -10,12 +10,17 @@ xinvn2  enb   en    ninvn vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg s
 xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg stacked
 
 * Sense and keeper
-xsense  s     e     sn    vss  sg13_lv_nmos w=8u l=8u ng=2   $ copy of the sink diode, sinks the branch current once it flows
-xsensc  sn    c     vss   vss  sg13_lv_nmos w=8u l=8u ng=2   $ long, low VT: conducts once c rises, off at c = 0
-xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=4u     $ weak, so the sense device flips the latch
+* The latch flips only when the sense carries more than the keeper, about
+* twice what the actuator alone forces through the mirror, so the loop must
+* carry the rest. The level device blocks the sense below about one
+* threshold of supply, where the latch would otherwise settle flipped.
+xlevel  s     vdd   sl    vss  sg13_lv_nmos w=0.3u l=0.13u    $ short, highest VT, off below about 0.5 V of supply
+xsense  sl    e     sn    vss  sg13_lv_nmos w=8u l=8u ng=2   $ copy of the sink diode, sinks the branch current once it flows
+xsensc  sn    c     vss   vss  sg13_lv_nmos w=32u l=2u ng=8  $ long, low VT: conducts once c rises, off at c = 0
+xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=8u     $ 1.5 to 2.8 times the actuator's current over the corners
 
 * Latch inverter
-xsbp    sb    s     vdd   vdd  sg13_lv_pmos w=0.15u l=4u     $ long, so sb stays low while s follows a ramp
+xsbp    sb    s     vdd   vdd  sg13_lv_pmos w=0.15u l=20u    $ a fifth of the keeper, so a slow ramp leaves the latch armed
 xsbn    sb    s     vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic
 
 * Power-up arming
@@ -31,7 +36,7 @@ xra2    s     en    ra    vdd  sg13_lv_pmos w=0.3u l=0.13u    $ stacked, leaks i
 * leaves the cascodes off and the reference does not restart. The long legs
 * sit at VGS = 0 while the reference runs and leak about 13 nA at ff, 125 C,
 * so each has a short s-gated device in series that blocks that leakage.
-xaa1    a     s     aa1   vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls a toward mid-supply only
+xaa1    a     s     aa1   vss  sg13_lv_nmos w=0.15u l=80u    $ 0.3 to 1 uA, under the branch current at every corner
 xaa3    aa1   s     aa    vss  sg13_lv_nmos w=0.15u l=0.13u  $ short, high VT blocks leakage when s is low
 xaa2    aa    en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ opens the actuator in power-down
 xab1    b     s     ab1   vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls b toward mid-supply only

@@ -963,3 +963,97 @@ signoff/pending had changed and with nothing else running, took 5,544 s of
 CPU and 13 min 49 s of wall time for ``make test``. A clean-clone
 run of commit e46726b with the earlier benches took 231 min of user CPU
 (design review, section 7).
+
+10 Start-up after any ramp
+==========================
+
+10.1 Why the latch stayed flipped
+---------------------------------
+
+The start-up latch of section 8.5 was armed by about 100 fF of coupling from
+vdd to s. The charge that it couples falls with the ramp rate (about 0.2 nA
+at 500 us), under the leakage that it must beat, so a slow ramp left s near
+0.05 to 0.2 V while the latch inverter pulled sb up with the supply. The
+sense, a copy of the branch current, also flipped the latch at about 0.73 V
+of supply as soon as the actuator forced current through the mirror, before
+the loop could hold that current itself. Nothing re-armed the latch while en
+stayed high, so the reference was left in its zero state. A 1 ms ramp at
+ss, 1.08 V, 0 C left the schematic core at 0.4 nA 40 us after the ramp, and
+at -20 C at 88 pA (``make ramps``, schematic).
+
+10.2 Mechanism
+--------------
+
+The latch must be armed at the end of every ramp whatever its slope, and
+must flip only once the loop carries its own current. Two changes do this
+without a new current path, so the start-up still draws nothing once the
+reference is up:
+
+- **Arming by level.** A short NMOS with its gate on vdd (xlevel) is placed
+  in series with the sense. Below about one threshold of supply (0.5 V at
+  ss, -40 C, 0.3 V at ff, 125 C) it blocks the sense. The keeper is then
+  unopposed and the latch inverter's pull-up is a fifth of the keeper, so
+  s follows the supply and the latch arms by its own DC preference. The
+  coupling capacitor still arms it ahead of a fast ramp.
+- **Flip gated on the loop's own current.** The latch flips when the sense
+  sinks more than the keeper supplies. The actuator on the mirror gate a is
+  a long device that forces 0.3 to 1 uA, under the branch current at every
+  corner, and the keeper is sized at about 1.4 to 2.8 times that current. A
+  mirror carrying only the actuator's current cannot flip the latch, so the
+  flip waits for M1 to carry the rest, which it can do only where the loop
+  sustains itself.
+
+The flip condition, with k the sense's copy ratio and G the loop gain at the
+forced operating point, is
+
+.. code-block:: none
+
+   flip        k (I_act + I_M1) > I_keep
+   forced      I_mirror = I_act / (1 - G)        must stay under I_keep / k
+   running     I_mirror = I_B + I_act / (1 - G) must exceed I_keep / k
+
+with I_act the actuator's current and I_B the branch current. The second
+condition sets I_keep / (k I_act) above one. The third is hardest at ff,
+1.32 V, 125 C, where I_B is 0.72 uA, the smallest of any corner. The
+c-gated device of the sense moved from 8 by 8 um to 32 by 2 um, because at
+125 C c sits at only 0.19 V and the longer device held the sense under the
+keeper there.
+
+.. list-table:: Device currents at VGS = VDS = VDD (DC, schematic)
+   :header-rows: 1
+
+   * - Point
+     - Actuator 0.15/80 um
+     - Keeper 0.15/8 um
+     - Branch current
+   * - ss, 1.08 V, -40 C
+     - 0.26 uA
+     - 0.57 uA
+     - 3.04 uA
+   * - ff, 1.32 V, -40 C
+     - 0.52 uA
+     - 1.33 uA
+     - 2.88 uA
+   * - ff, 1.32 V, 125 C
+     - 0.29 uA
+     - 0.81 uA
+     - 0.92 uA
+   * - tt, 0.75 V, 27 C
+     - 0.11 uA
+     - 0.17 uA
+     - (no running state)
+
+The actuator on the cascode gate b keeps its 0.15 by 2 um size, because its
+current runs through the bias device and not through the sense.
+
+10.3 Cascode bias of defined current
+------------------------------------
+
+The bias device mpb was fed by eight MR units, whose current came from
+drain-induced barrier lowering: 2.3 to 7.1 times the branch current over the
+corners, 4.1 to 12.8 uA (design review, section 7, Z3). It is now fed by two
+sink diode units (xmb, 16 by 8 um), twice the branch current by design, and
+its W/L went from 2.25 to 1.9 to share the mirror headroom between the two
+ends. With a defined ratio the density ratio between mpb and the mirror no
+longer grows with temperature, so the saturation margin of the mirror
+devices at 125 C falls (section 10.5).

@@ -24,7 +24,7 @@ TEMPERATURES = range(-40, 126, 5)
 # falls below the model's saturation voltage while the current is still set
 # by the gate.
 SATURATED = {
-    "xref": ("mp1", "mc1", "mp2", "mc2", "mp3", "mc3", "mp4", "mc4", "mpb", "mrb",
+    "xref": ("mp1", "mc1", "mp2", "mc2", "mp3", "mc3", "mp4", "mc4", "mpb", "mb",
              "m1", "m1b", "ns", "nb", "m2", "mr", "ne", "park"),
 }
 DIODES = ("m2", "mr", "ne", "park")
