@@ -4,8 +4,10 @@
 # ----------------------------------------------------------------------------
 """Writes a DC sweep deck of tf_core from -40 to 125 C, runs it at the three
 corners and at the supply crossings, and prints each device's worst saturation
-margin (VDS - Vdsat) and the copy-to-branch current ratios."""
+margin (VDS - Vdsat), the copy-to-branch current ratios and the cascode bias
+current, then the margins at -40 C over mismatch samples at ss, 1.08 V."""
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -77,7 +79,7 @@ def deck_text():
                   f"xload{core}  ib{core} ib{core} vibd{core} vibd{core}  sg13_lv_pmos w=4u l=1u ng=2"]
     lines.append("iinj    0       xcore0.c  0")
 
-    names = ["i_ua", "vloop", "gain", "c_v"] + [label for label, _, _ in HOLDS] + \
+    names = ["i_ua", "bias_ua", "vloop", "gain", "c_v"] + [label for label, _, _ in HOLDS] + \
             [f"ib_{label}" for label, _, _ in HOLDS] + list(SATURATED["xref"])
     control = [".control",
                f"echo \"columns temp {' '.join(names)}\"",
@@ -90,6 +92,7 @@ def deck_text():
     probe = "@n.xcore0.xref.x{0}.nsg13_lv_nmos[{1}]"
     control += [
         f"  let i_ua = {probe.format('m1b', 'ids')}*1e6",
+        f"  let bias_ua = {probe.format('mb', 'ids')}*1e6",
         f"  let vloop = {probe.format('m2', 'vth')} + {probe.format('mr', 'vth')} - {probe.format('m1b', 'vth')}",
         "  let gain = 0",
         "  let c_v = v(xcore0.c)"]
@@ -130,13 +133,15 @@ def deck_text():
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run(corner, deck):
+def run(corner, deck, seed=1, mismatch=False):
     process, vdd = corner
-    result = subprocess.run([str(ROOT / "scripts" / "spice-run"), str(deck), process, vdd, "27"],
-                            capture_output=True, text=True)
+    environment = dict(os.environ, MISMATCH="1" if mismatch else "0")
+    result = subprocess.run([str(ROOT / "scripts" / "spice-run"), str(deck), process, vdd, "27", str(seed)],
+                            capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         raise RuntimeError(f"refdc at {process} {vdd} V failed:\n{result.stderr}")
-    log = (ROOT / "build" / "design" / deck.stem / f"{process}_{vdd}_27_1" / "run.log").read_text()
+    folder = f"{process}_{vdd}_27_{seed}" + ("_mismatch" if mismatch else "")
+    log = (ROOT / "build" / "design" / deck.stem / folder / "run.log").read_text()
     header = re.search(r"^columns (.*)$", log, re.MULTILINE)
     rows = re.findall(r"^row (.*)$", log, re.MULTILINE)
     if not header or len(rows) != len(TEMPERATURES):
@@ -157,6 +162,7 @@ def summary(corner, rows, out):
     worst = lambda key: min(rows, key=lambda row: row[key])
     out.write(f"\n{process} {vdd} V\n")
     out.write(f"  current  {rows[0]['i_ua']:.3f} uA at -40 C, {rows[-1]['i_ua']:.3f} uA at 125 C\n")
+    out.write(f"  bias     {rows[0]['bias_ua']:.3f} uA at -40 C, {rows[-1]['bias_ua']:.3f} uA at 125 C\n")
     out.write(f"  gain     {max(row['gain'] for row in rows):.3f} max, "
               f"vloop {min(row['vloop'] for row in rows):.3f} V min, "
               f"c {max(row['c_v'] for row in rows):.3f} V max\n")
@@ -165,6 +171,7 @@ def summary(corner, rows, out):
         "charge/branch":     [row["ch30"] / row["i_ua"] for row in rows] + [row["ch15"] / row["i_ua"] for row in rows],
         "discharge/charge":  [row["dis15"] / row["ch15"] for row in rows] + [row["dis30"] / row["ch30"] for row in rows],
         "ibias/branch":      [row["ib_ch15"] / row["i_ua"] for row in rows],
+        "bias/branch":       [row["bias_ua"] / row["i_ua"] for row in rows],
         "charge 0.30/0.15":  [row["ch30"] / row["ch15"] for row in rows],
     }
     for label, values in ratios.items():
@@ -177,10 +184,27 @@ def summary(corner, rows, out):
     out.write(f"  under {MARGIN * 1000:.0f} mV  {' '.join(short) if short else 'none'}\n")
 
 
+def mismatch_summary(corner, samples, out):
+    """Worst margin of each device at -40 C over the mismatch samples."""
+    process, vdd = corner
+    cold = [rows[0] for rows in samples]
+    out.write(f"\n{process} {vdd} V, -40 C, {len(samples)} mismatch samples\n")
+    out.write(f"  current  {min(row['i_ua'] for row in cold):.3f} to {max(row['i_ua'] for row in cold):.3f} uA\n")
+    out.write(f"  bias/branch  {min(row['bias_ua'] / row['i_ua'] for row in cold):.4f} to "
+              f"{max(row['bias_ua'] / row['i_ua'] for row in cold):.4f}\n")
+    names = [name for name in SATURATED["xref"] if name not in DIODES]
+    text = "  ".join(f"{name} {min(row[name] for row in cold):+.3f}" for name in names)
+    out.write(f"  margins  {text}\n")
+    short = [name for name in names if min(row[name] for row in cold) < MARGIN]
+    out.write(f"  under {MARGIN * 1000:.0f} mV  {' '.join(short) if short else 'none'}\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--corners", default=None, help="e.g. ss:1.08,ff:1.32")
+    parser.add_argument("--samples", type=int, default=10,
+                        help="mismatch samples at ss, 1.08 V (seeds 1 to N), 0 for none")
     args = parser.parse_args()
     corners = CORNERS if not args.corners else tuple(tuple(c.split(":")) for c in args.corners.split(","))
 
@@ -191,6 +215,12 @@ def main():
         results = list(pool.map(lambda corner: run(corner, deck), corners))
     for corner, rows in zip(corners, results):
         summary(corner, rows, sys.stdout)
+
+    if args.samples:
+        slow = ("ss", "1.08")
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            samples = list(pool.map(lambda seed: run(slow, deck, seed, mismatch=True), range(1, args.samples + 1)))
+        mismatch_summary(slow, samples, sys.stdout)
     return 0
 
 

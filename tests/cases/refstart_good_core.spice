@@ -5,7 +5,8 @@
 * 0.1 % of vdd with en high, with tau_first up to the first power-down after a
 * run and tau_restart from then on, settling at i_first or i_restart. With
 * arms = 1 the latch node s follows the supply until the current is half way
-* up. The test sets every parameter. Only the refstart deck test uses this file.
+* up. The test sets every parameter. The refstart and slowramp deck tests use
+* this file.
 .subckt tf_core vdd vss en chg chgb vc ibias
 
 * Supply and enable

@@ -1,0 +1,11 @@
+* typical
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1 method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.temp 27
+.param vdd=1.2
+.param vref=0.6
