@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RUN      := scripts/spice-run
 
 .PHONY: all sim test unit layout extract kitrules signoff refdc refbreak refleak refloop comp div cap calibration \
-        crossings trim-supplies trim-mismatch start-mismatch model chip reset counter flow pdleak clean
+        crossings ramps trim-supplies trim-mismatch start-mismatch model chip reset counter flow pdleak clean
 
 all: test
 
@@ -88,6 +88,10 @@ clean:
 # Each block's shortest bench at the crossings of the corner ranges
 crossings: extract
 	$(PYTHON) benches/design/crossings.py --jobs 8
+
+# Reference and macro start after supply ramps of 1 us to 10 ms, schematic and extracted
+ramps: extract
+	$(PYTHON) benches/design/ramps.py --jobs 6
 
 # Trim error at every supply, and over mismatch samples
 trim-supplies: extract
