@@ -57,30 +57,35 @@ PAIR = [
     ndummy(8, 2), ptap(),
 ]
 
-# MR at the centre of its copy xmrb, every unit one 5.5 um finger
+# MR between its dummies, every unit one 5.5 um finger
 LOOP = [
     ptap(), ndummy(5.5, 0.13),
-    nmos("xmrb", 22,   0.13, 4, "b", "d", "fb"),
-    nmos("xmr",  16.5, 0.13, 3, "d", "d", "vss"),
-    nmos("xmrb", 22,   0.13, 4, "b", "d", "fb"),
+    nmos("xmr", 16.5, 0.13, 3, "d", "d", "vss"),
     ndummy(5.5, 0.13), ptap(),
 ]
 
-# Sinks: ns nb ne ne nb ns, one 4 um finger a unit
+# Sinks: mb ns mb nb ne ne nb mb ns mb about the sink diode ne, one 4 um
+# finger a unit. The four xmb units make up the cascode bias copy.
 SINKS = [
     ptap(), ndummy(4, 8),
+    nmos("xmb", 4, 8, 1, "b",  "e", "fb"),
     nmos("xns", 4, 8, 1, "o4", "e", "vss"),
+    nmos("xmb", 4, 8, 1, "b",  "e", "fb"),
     nmos("xnb", 4, 8, 1, "ob", "e", "vss"),
     nmos("xne", 4, 8, 1, "e",  "e", "vss"),
     nmos("xne", 4, 8, 1, "e",  "e", "vss"),
     nmos("xnb", 4, 8, 1, "ob", "e", "vss"),
+    nmos("xmb", 4, 8, 1, "b",  "e", "fb"),
     nmos("xns", 4, 8, 1, "o4", "e", "vss"),
+    nmos("xmb", 4, 8, 1, "b",  "e", "fb"),
     ndummy(4, 8), ptap(),
 ]
 
+# Start-up sense stack, s down to vss
 SENSE = [
-    nmos("xsense", 8, 8, 2, "s",  "e", "sn"),
-    nmos("xsensc", 8, 8, 2, "sn", "c", "vss"),
+    nmos("xlevel", 0.3, 0.13, 1, "s",  "vdd", "sl"),
+    nmos("xsense", 8,   8,    2, "sl", "e",   "sn"),
+    nmos("xsensc", 32,  2,    8, "sn", "c",   "vss"),
     ptap(),
 ]
 
@@ -103,12 +108,17 @@ SWITCHES = [
     nmos("xfb",           2,    0.13, 1, "fb",     "en",   "vss"),
     nmos("xf1",           2,    0.13, 1, "f1",     "en",   "vss"),
     ptap(),
+]
+
+# Start-up latch and actuator
+START = [
+    ptap(),
     nmos("xstart.xinvn2", 0.3,  0.13, 1, "senb",   "en",   "sninvn"),
     nmos("xstart.xinvn1", 0.3,  0.13, 1, "sninvn", "en",   "vss"),
     nmos("xsbn",          0.3,  0.13, 1, "sb",     "s",    "vss"),
     nmos("xhold",         2,    1,    1, "vss",    "sb",   "vss"),
     ptap(),
-    nmos("xaa1",          0.15, 2,    1, "a",      "s",    "aa1"),
+    nmos("xaa1",          0.15, 80,   1, "a",      "s",    "aa1"),
     nmos("xaa3",          0.15, 0.13, 1, "aa1",    "s",    "aa"),
     nmos("xaa2",          0.3,  0.13, 1, "aa",     "en",   "vss"),
     nmos("xab1",          0.15, 2,    1, "b",      "s",    "ab1"),
@@ -135,8 +145,10 @@ LOGIC = [
     ntap(),
     pmos("xstart.xinvp1", 0.3,  0.13, 1, "sninv", "en",   "vdd"),
     pmos("xstart.xinvp2", 0.3,  0.13, 1, "senb",  "en",   "sninv"),
-    pmos("xkeep",         0.15, 4,    1, "s",     "sb",   "vdd"),
-    pmos("xsbp",          0.15, 4,    1, "sb",    "s",    "vdd"),
+    pmos("xkeep",         0.15, 8,    1, "s",     "sb",   "vdd"),
+    # The 20 um xsbp needs a well tie on this side as well to meet LU.a
+    ntap(),
+    pmos("xsbp",          0.15, 20,   1, "sb",    "s",    "vdd"),
     pmos("xra1",          0.3,  0.13, 1, "ra",    "en",   "vdd"),
     pmos("xra2",          0.3,  0.13, 1, "s",     "en",   "ra"),
     ntap(),
@@ -172,7 +184,7 @@ MIRROR = [
     pmos("xmp3", 9,   2, 2, "s3", "a", "vdd"),
     pmos("xmp4", 9,   2, 2, "s4", "a", "vdd"),
     ntap(),
-    pmos("xmpb", 4.5, 2, 1, "b",  "b", "vdd"),
+    pmos("xmpb", 3.8, 2, 1, "b",  "b", "vdd"),
     ntap(),
     pmos("xmp4", 9,   2, 2, "s4", "a", "vdd"),
     pmos("xmp3", 9,   2, 2, "s3", "a", "vdd"),
@@ -185,8 +197,9 @@ MIRROR = [
 # Groups that name the same well share one NWell shape.
 ROWS = [
     [(PAIR,     None), (LOOP, None)],
-    [(SINKS,    None), (SENSE, None)],
-    [(SWITCHES, None), (PARK, None)],
+    [(SINKS,    None)],
+    [(SWITCHES, None), (PARK, None), (SENSE, None)],
+    [(START,    None)],
     [(LOGIC,    "logic"), (ARM, "arm")],
     [(CASCODES, "mirror")],
     [(MIRROR,   "mirror")],
@@ -206,9 +219,10 @@ STRING = [
 
 PORTS = ["vdd", "vss", "en", "chg", "chgb", "vc", "ibias"]
 
-# The start-up latch nodes get a supply track between them wherever they
-# share a channel, so that little capacitance couples the two latch sides.
-LATCH = ("s", "sb")
+# The two sides of the start-up latch get a supply track between them
+# wherever they share a channel, so that little capacitance couples them.
+# Node sl joins s through xlevel once the supply is up, so it counts as s.
+LATCH = (("s", "sl"), ("sb",))
 
 # ----------------------------------------------------------------------------
 # Layers and pitches
@@ -355,13 +369,18 @@ def gate_bar(base, fingers):
 # ----------------------------------------------------------------------------
 # Each row has Metal2 tracks below it for gates and above it for sources and
 # drains, one per net, in order of first use. In a channel that holds both
-# latch nodes, s comes first, the row's supply next and sb last, and the
-# supply track runs the full row as a shield.
+# latch sides, the s side comes first, the row's supply next and the sb side
+# last, and the supply track runs the full row as a shield.
+def both_sides(nets):
+    return all(any(net in nets for net in side) for side in LATCH)
+
+
 def ordered(nets, supply):
     nets = list(dict.fromkeys(nets))
-    if all(net in nets for net in LATCH):
-        rest = [net for net in nets if net not in LATCH and net != supply]
-        nets = [LATCH[0], supply] + rest + [LATCH[1]]
+    if both_sides(nets):
+        near, far = ([net for net in nets if net in side] for side in LATCH)
+        rest = [net for net in nets if net not in near + far and net != supply]
+        nets = near + [supply] + rest + far
     return nets
 
 
@@ -381,7 +400,7 @@ for parts, pins, nmos_row in placed:
         guard = bottom + (GUARD_SPACE - GUARD_HEIGHT) / 2
     height = max(sd_tracks.values()) + TRACK_PITCH
     width = max(x for _, kind, x, _ in pins if kind == "sd") + 1.0
-    shields = [(supply, tracks[supply]) for tracks in (gate_tracks, sd_tracks) if set(LATCH) <= set(tracks)]
+    shields = [(supply, tracks[supply]) for tracks in (gate_tracks, sd_tracks) if both_sides(tracks)]
     rows.append(dict(parts=parts, pins=pins, gate=gate_tracks, sd=sd_tracks, shields=shields,
                      bottom=bottom, height=height, guard=guard, width=width))
 
@@ -421,14 +440,14 @@ for row in rows:
 # Spine
 # ----------------------------------------------------------------------------
 # A net with tracks in more than one channel, and every port, gets a Metal3
-# line on the left that joins its tracks. Node s takes the innermost line,
-# with vdd beside it and sb further out.
+# line on the left that joins its tracks. The s side takes the innermost
+# lines, with vdd beside them and sb further out.
 track_count = {}
 for row in rows:
     for net in list(row["gate"]) + list(row["sd"]):
         track_count[net] = track_count.get(net, 0) + 1
 spine_nets = PORTS + sorted(net for net, count in track_count.items() if count > 1 and net not in PORTS)
-spine_nets.insert(0, spine_nets.pop(spine_nets.index(LATCH[0])))
+spine_nets = [net for net in spine_nets if net in LATCH[0]] + [net for net in spine_nets if net not in LATCH[0]]
 spine_x = {net: SPINE_START - k * SPINE_PITCH for k, net in enumerate(spine_nets)}
 
 # ----------------------------------------------------------------------------

@@ -23,12 +23,14 @@ GROUPS = {
     "mirror":   ("xmp1", "xmp2", "xmp3", "xmp4"),
     "cascodes": ("xmc1", "xmc2", "xmc3", "xmc4"),
     "pair":     ("xm1", "xm1b", "xm2"),
-    "loop":     ("xmr", "xmrb"),
-    "sinks":    ("xne", "xns", "xnb"),
+    "loop":     ("xmr",),
+    "sinks":    ("xne", "xns", "xnb", "xmb"),
 }
 
 MIRROR_ROW     = ["xmp1", "xmp2", "xmp3", "xmp4", "xmpb", "xmp4", "xmp3", "xmp2", "xmp1"]
 MIRROR_SHIFTED = ["xmp3", "xmp3", "xmp4", "xmp4", "xmpb", "xmp1", "xmp1", "xmp2", "xmp2"]
+SINKS_ROW      = ["xmb", "xns", "xmb", "xnb", "xne", "xne", "xnb", "xmb", "xns", "xmb"]
+SINKS_SHIFTED  = ["xmb", "xmb", "xmb", "xmb", "xns", "xnb", "xne", "xne", "xnb", "xns"]
 
 
 @pytest.fixture(scope="session")
@@ -40,15 +42,15 @@ def core(tmp_path_factory):
     return gds
 
 
-def relabelled(source, target, names):
-    """Copy of source with the mirror row's units renamed, left to right."""
+def relabelled(source, target, names, row=MIRROR_ROW):
+    """Copy of source with the units of one row renamed, left to right."""
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     units = sorted((instance for instance in top.each_inst()
-                    if instance.property(placement.NAME_KEY) in set(MIRROR_ROW)),
+                    if instance.property(placement.NAME_KEY) in set(row)),
                    key=lambda instance: instance.dcplx_trans.disp.x)
-    assert [unit.property(placement.NAME_KEY) for unit in units] == MIRROR_ROW
+    assert [unit.property(placement.NAME_KEY) for unit in units] == row
     for unit, name in zip(units, names):
         unit.set_property(placement.NAME_KEY, name)
     layout.write(str(target))
@@ -77,6 +79,12 @@ def test_relabelled_copy_passes(core, tmp_path):
 def test_shifted_mirror_fails(core, tmp_path):
     shifted = relabelled(core, tmp_path / "shifted.gds", MIRROR_SHIFTED)
     spread_x, _ = placement.spread(placement.gates(shifted), GROUPS["mirror"])
+    assert spread_x > TOLERANCE_UM
+
+
+def test_shifted_sinks_fail(core, tmp_path):
+    shifted = relabelled(core, tmp_path / "sinks.gds", SINKS_SHIFTED, SINKS_ROW)
+    spread_x, _ = placement.spread(placement.gates(shifted), GROUPS["sinks"])
     assert spread_x > TOLERANCE_UM
 
 
