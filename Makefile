@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RUN      := scripts/spice-run
 
 .PHONY: all sim test unit layout extract kitrules signoff refdc refbreak refleak refloop comp div cap calibration \
-        crossings ramps trim-supplies trim-mismatch start-mismatch model chip reset counter flow pdleak clean
+        crossings ramps startcur trim-supplies trim-mismatch start-mismatch model chip reset counter flow pdleak clean
 
 all: test
 
@@ -92,6 +92,10 @@ crossings: extract
 # Reference and macro start after supply ramps of 1 us to 10 ms, schematic and extracted
 ramps: extract
 	$(PYTHON) benches/design/ramps.py --jobs 6
+
+# Start-up's own supply current once the reference is up, schematic
+startcur:
+	for corner in "ff 1.32 125" "tt 1.2 27" "ss 1.08 -40"; do $(RUN) benches/design/startcur.sp $$corner || exit 1; done
 
 # Trim error at every supply, and over mismatch samples
 trim-supplies: extract

@@ -1057,3 +1057,47 @@ its W/L went from 2.25 to 1.9 to share the mirror headroom between the two
 ends. With a defined ratio the density ratio between mpb and the mirror no
 longer grows with temperature, so the saturation margin of the mirror
 devices at 125 C falls (section 10.5).
+
+10.4 Failures met on the way
+----------------------------
+
+These were met while sizing the start-up on the schematic core with its
+macro loads (ramp decks of ``make ramps`` and ``scripts/spice-run
+benches/refstart.sp``):
+
+- A re-arm source on s, a long PMOS always on while enabled, brought the
+  reference back after every ramp, but drew 180 nA at ff, 1.32 V, 125 C once
+  the reference was up, against 17 nA of leakage for the whole start-up
+  without it. A zero-state detector that draws nothing needs a signal that
+  differs between the zero state and the running state by more than a
+  threshold at every corner, and when hot node c runs at 0.19 V against
+  0.14 V of leakage. The re-arm was dropped for the level gate.
+- With the flip gated on the loop's current but no level device, the latch
+  settled flipped at ss, 1.08 V, 0 C in a 500 us ramp. Below about 0.4 V of
+  supply the reference carried 0.1 nA, its copy in the sense beat the
+  keeper's sub-threshold current, and sb rose with the supply. The level
+  device blocks the sense there.
+- With the keeper at 0.15 by 4 um the latch did not flip on a restart at ff,
+  1.32 V, 125 C: the mirror carried 1.57 uA with the actuator on, and the
+  keeper 1.6 uA. The keeper went to 8 um and the actuator to 80 um.
+- The c-gated device of the sense at 8 by 8 um held the sense under the
+  keeper at ff, 1.32 V, 125 C, where c is 0.19 V. It is now 32 by 2 um. The
+  zero-state leakage that it lets through when hot is nA, against a keeper
+  of 0.8 uA.
+- Ramp runs of 10 ms stalled the step control on the enable inverter with a
+  1 us step cap. The ramp decks cap the step at 0.5 us.
+
+10.5 Where the start-up is still needed
+---------------------------------------
+
+With the bias copy on e, the reference no longer holds its zero state
+through a slow ramp above about -30 C. A core without any start-up, on a
+1 ms ramp at ss, 1.08 V, left its zero state by itself at 0 C, 27 C and
+125 C, but stayed at 31 pA at -40 C; a 5 us ramp left it at 41 pA at -40 C
+and 0.3 nA at 0 C. With the previous bias (xmrb on d), the same ramp at
+0 C left the core with the earlier start-up at 0.4 nA 40 us after the ramp.
+The start-up is therefore what brings the reference up after a fast ramp
+and at the cold end, where the zero state is stable. The earlier start-up,
+with its early flip, also starts the new reference after every ramp of the
+grid of section 10.6 on the extracted core, so the planted fault that
+restores it cannot fail start_slow_ramp (section 10.6).
