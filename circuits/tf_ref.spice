@@ -24,10 +24,9 @@ xmc2    c     b     s2    vdd  sg13_lv_pmos w=18u   l=2u  ng=4       $ 1:1 casco
 
 * Cascode bias
 * The bias device takes twice the branch current from a copy of the sink
-* diode. Its W/L splits the mirror's headroom between the cold end, where c
-* is high and mc2 needs it, and the hot end, where the mirror devices sit in
-* weak inversion and need about 4 UT each.
-xmpb    b     b     vdd   vdd  sg13_lv_pmos w=3.8u  l=2u  ng=1       $ W/L 1.9, density 9.5 times the mirror's
+* diode. With a fixed ratio its VSG margin over the mirror no longer grows
+* with temperature, so the mirror devices lose their margin at 125 C.
+xmpb    b     b     vdd   vdd  sg13_lv_pmos w=4.5u  l=2u  ng=1       $ quarter of the mirror W/L
 xmb     b     e     fb    vss  sg13_lv_nmos w=16u   l=8u  ng=4       $ two sink diode units, twice the branch current
 xfb     fb    en    vss   vss  sg13_lv_nmos w=2u    l=0.13u          $ foot switch, small drop at 6 uA
 

@@ -83,9 +83,9 @@ SINKS = [
 
 # Start-up sense stack, s down to vss
 SENSE = [
-    nmos("xlevel", 0.3, 0.13, 1, "s",  "vdd", "sl"),
-    nmos("xsense", 8,   8,    2, "sl", "e",   "sn"),
-    nmos("xsensc", 32,  2,    8, "sn", "c",   "vss"),
+    nmos("xsense", 8,   8,    2, "s",  "e",   "sn"),
+    nmos("xsensc", 32,  2,    8, "sn", "c",   "sl"),
+    nmos("xlevel", 0.3, 0.13, 1, "sl", "vdd", "vss"),
     ptap(),
 ]
 
@@ -145,7 +145,7 @@ LOGIC = [
     ntap(),
     pmos("xstart.xinvp1", 0.3,  0.13, 1, "sninv", "en",   "vdd"),
     pmos("xstart.xinvp2", 0.3,  0.13, 1, "senb",  "en",   "sninv"),
-    pmos("xkeep",         0.15, 8,    1, "s",     "sb",   "vdd"),
+    pmos("xkeep",         0.15, 12,   1, "s",     "sb",   "vdd"),
     # The 20 um xsbp needs a well tie on this side as well to meet LU.a
     ntap(),
     pmos("xsbp",          0.15, 20,   1, "sb",    "s",    "vdd"),
@@ -184,7 +184,7 @@ MIRROR = [
     pmos("xmp3", 9,   2, 2, "s3", "a", "vdd"),
     pmos("xmp4", 9,   2, 2, "s4", "a", "vdd"),
     ntap(),
-    pmos("xmpb", 3.8, 2, 1, "b",  "b", "vdd"),
+    pmos("xmpb", 4.5, 2, 1, "b",  "b", "vdd"),
     ntap(),
     pmos("xmp4", 9,   2, 2, "s4", "a", "vdd"),
     pmos("xmp3", 9,   2, 2, "s3", "a", "vdd"),
@@ -221,8 +221,7 @@ PORTS = ["vdd", "vss", "en", "chg", "chgb", "vc", "ibias"]
 
 # The two sides of the start-up latch get a supply track between them
 # wherever they share a channel, so that little capacitance couples them.
-# Node sl joins s through xlevel once the supply is up, so it counts as s.
-LATCH = (("s", "sl"), ("sb",))
+LATCH = (("s",), ("sb",))
 
 # ----------------------------------------------------------------------------
 # Layers and pitches
