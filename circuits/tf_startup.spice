@@ -14,15 +14,13 @@ xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg s
 * twice what the actuator alone forces through the mirror, so the loop must
 * carry the rest. The level device at the foot blocks the sense below about
 * one threshold of supply, where the latch would otherwise settle flipped.
-* It sits at the foot so that s keeps the sense's wide drain, which returns
-* it to ground while the supply is off.
 xsense  s     e     sn    vss  sg13_lv_nmos w=8u l=8u ng=2   $ copy of the sink diode, sinks the branch current once it flows
 xsensc  sn    c     sl    vss  sg13_lv_nmos w=32u l=2u ng=8  $ on at c = 0.19 V when hot, off at c = 0
 xlevel  sl    vdd   vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ short, highest VT, off below about 0.5 V of supply
 xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=12u    $ 1.2 to 1.9 times the actuator's current over the corners
 
 * Latch inverter
-xsbp    sb    s     vdd   vdd  sg13_lv_pmos w=0.15u l=20u    $ a fifth of the keeper, so a slow ramp leaves the latch armed
+xsbp    sb    s     vdd   vdd  sg13_lv_pmos w=0.15u l=36u    $ a third of the keeper, so a slow ramp leaves the latch armed
 xsbn    sb    s     vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic
 
 * Power-up arming

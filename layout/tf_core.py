@@ -146,9 +146,10 @@ LOGIC = [
     pmos("xstart.xinvp1", 0.3,  0.13, 1, "sninv", "en",   "vdd"),
     pmos("xstart.xinvp2", 0.3,  0.13, 1, "senb",  "en",   "sninv"),
     pmos("xkeep",         0.15, 12,   1, "s",     "sb",   "vdd"),
-    # The 20 um xsbp needs a well tie on this side as well to meet LU.a
+    # The 36 um xsbp needs a well tie on each side to meet LU.a
     ntap(),
-    pmos("xsbp",          0.15, 20,   1, "sb",    "s",    "vdd"),
+    pmos("xsbp",          0.15, 36,   1, "sb",    "s",    "vdd"),
+    ntap(),
     pmos("xra1",          0.3,  0.13, 1, "ra",    "en",   "vdd"),
     pmos("xra2",          0.3,  0.13, 1, "s",     "en",   "ra"),
     ntap(),
