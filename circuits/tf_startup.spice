@@ -12,12 +12,10 @@ xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg s
 * Sense and keeper
 * The latch flips only when the sense carries more than the keeper, about
 * twice what the actuator alone forces through the mirror, so the loop must
-* carry the rest. The level device at the foot blocks the sense below about
-* one threshold of supply, where the latch would otherwise settle flipped.
+* carry the rest.
 xsense  s     e     sn    vss  sg13_lv_nmos w=8u l=8u ng=2   $ copy of the sink diode, sinks the branch current once it flows
-xsensc  sn    c     sl    vss  sg13_lv_nmos w=32u l=2u ng=8  $ on at c = 0.19 V when hot, off at c = 0
-xlevel  sl    vdd   vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ short, highest VT, off below about 0.5 V of supply
-xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=12u    $ 1.2 to 1.9 times the actuator's current over the corners
+xsensc  sn    c     vss   vss  sg13_lv_nmos w=32u l=2u ng=8  $ on at c = 0.19 V when hot, off at c = 0
+xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=12u    $ 1.1 to 2.1 times the actuator's current over the corners
 
 * Latch inverter
 xsbp    sb    s     vdd   vdd  sg13_lv_pmos w=0.15u l=36u    $ a third of the keeper, so a slow ramp leaves the latch armed

@@ -84,8 +84,7 @@ SINKS = [
 # Start-up sense stack, s down to vss
 SENSE = [
     nmos("xsense", 8,   8,    2, "s",  "e",   "sn"),
-    nmos("xsensc", 32,  2,    8, "sn", "c",   "sl"),
-    nmos("xlevel", 0.3, 0.13, 1, "sl", "vdd", "vss"),
+    nmos("xsensc", 32,  2,    8, "sn", "c",   "vss"),
     ptap(),
 ]
 
