@@ -979,29 +979,31 @@ of supply as soon as the actuator forced current through the mirror, before
 the loop could hold that current itself. Nothing re-armed the latch while en
 stayed high, so the reference was left in its zero state. A 1 ms ramp at
 ss, 1.08 V, 0 C left the schematic core at 0.4 nA 40 us after the ramp, and
-at -20 C at 88 pA (``make ramps``, schematic).
+at -20 C at 88 pA (ramp decks of ``make ramps``, schematic, before the
+change).
 
 10.2 Mechanism
 --------------
 
 The latch must be armed at the end of every ramp whatever its slope, and
-must flip only once the loop carries its own current. Two changes do this
-without a new current path, so the start-up still draws nothing once the
-reference is up:
+must flip only once the loop carries its own current. Three changes do this
+without a new current path, so the start-up still draws nothing but leakage
+once the reference is up:
 
-- **Arming by level.** A short NMOS with its gate on vdd (xlevel) is placed
-  in series with the sense. Below about one threshold of supply (0.5 V at
-  ss, -40 C, 0.3 V at ff, 125 C) it blocks the sense. The keeper is then
-  unopposed and the latch inverter's pull-up is a fifth of the keeper, so
-  s follows the supply and the latch arms by its own DC preference. The
-  coupling capacitor still arms it ahead of a fast ramp.
 - **Flip gated on the loop's own current.** The latch flips when the sense
   sinks more than the keeper supplies. The actuator on the mirror gate a is
-  a long device that forces 0.3 to 1 uA, under the branch current at every
-  corner, and the keeper is sized at about 1.4 to 2.8 times that current. A
-  mirror carrying only the actuator's current cannot flip the latch, so the
-  flip waits for M1 to carry the rest, which it can do only where the loop
-  sustains itself.
+  now a long device that forces 0.1 to 1 uA, under the running mirror
+  current at every corner, and the keeper (0.15 by 12 um) carries 1.1 to
+  2.1 times the actuator's current. A mirror that carries only what the
+  actuator forces cannot flip the latch, so the flip waits for M1 to carry
+  the rest, which it does only where the loop sustains itself.
+- **Arming by the latch's own preference.** The latch inverter's pull-up is
+  a third of the keeper (0.15 by 36 um), so on a ramp too slow for the
+  coupling capacitor s still follows the supply and the latch arms.
+- **A sense that reaches the keeper when hot.** The c-gated device of the
+  sense is 32 by 2 um instead of 8 by 8 um, because at ff, 1.32 V, 125 C node
+  c sits at only 0.19 V and the longer device held the sense under the
+  keeper there.
 
 The flip condition, with k the sense's copy ratio and G the loop gain at the
 forced operating point, is
@@ -1012,36 +1014,36 @@ forced operating point, is
    forced      I_mirror = I_act / (1 - G)        must stay under I_keep / k
    running     I_mirror = I_B + I_act / (1 - G) must exceed I_keep / k
 
-with I_act the actuator's current and I_B the branch current. The second
-condition sets I_keep / (k I_act) above one. The third is hardest at ff,
-1.32 V, 125 C, where I_B is 0.72 uA, the smallest of any corner. The
-c-gated device of the sense moved from 8 by 8 um to 32 by 2 um, because at
-125 C c sits at only 0.19 V and the longer device held the sense under the
-keeper there.
+with I_act the actuator's current and I_B the mirror's running current. The
+second condition sets I_keep / (k I_act) above one. The third is hardest at
+ff, 1.32 V, 125 C, where the mirror copy carries 0.92 uA, the least of any
+corner, and with wcs rppd only 0.74 uA. The device currents are listed
+below (DC at VGS = VDS = VDD, schematic; the mirror copy is the comparator
+bias current of refstart once settled).
 
-.. list-table:: Device currents at VGS = VDS = VDD (DC, schematic)
+.. list-table::
    :header-rows: 1
 
    * - Point
      - Actuator 0.15/80 um
-     - Keeper 0.15/8 um
-     - Branch current
+     - Keeper 0.15/12 um
+     - Mirror copy, running
    * - ss, 1.08 V, -40 C
      - 0.26 uA
-     - 0.57 uA
+     - 0.38 uA
      - 3.04 uA
    * - ff, 1.32 V, -40 C
      - 0.52 uA
-     - 1.33 uA
+     - 0.89 uA
      - 2.88 uA
    * - ff, 1.32 V, 125 C
      - 0.29 uA
-     - 0.81 uA
+     - 0.54 uA
      - 0.92 uA
    * - tt, 0.75 V, 27 C
      - 0.11 uA
-     - 0.17 uA
-     - (no running state)
+     - 0.11 uA
+     - no running state
 
 The actuator on the cascode gate b keeps its 0.15 by 2 um size, because its
 current runs through the bias device and not through the sense.
@@ -1052,18 +1054,22 @@ current runs through the bias device and not through the sense.
 The bias device mpb was fed by eight MR units, whose current came from
 drain-induced barrier lowering: 2.3 to 7.1 times the branch current over the
 corners, 4.1 to 12.8 uA (design review, section 7, Z3). It is now fed by two
-sink diode units (xmb, 16 by 8 um), twice the branch current by design, and
-its W/L went from 2.25 to 1.9 to share the mirror headroom between the two
-ends. With a defined ratio the density ratio between mpb and the mirror no
-longer grows with temperature, so the saturation margin of the mirror
-devices at 125 C falls (section 10.5).
+sink diode units (xmb, 16 by 8 um), twice the sink diode's current by design,
+and keeps a quarter of the mirror W/L. With a defined ratio the density
+ratio between mpb and the mirror no longer grows with temperature, so the
+mirror devices lose saturation margin at 125 C (design review, section 8,
+R3). A bias device at W/L 1.9 instead of 2.25 moved the worst mirror margin
+at ff, 1.08 V, 125 C from -19 to -8 mV and the mc2 margin at ss, 1.08 V,
+-40 C from +52 to +36 mV (``make refdc``, schematic); the quarter W/L of the
+plan was kept. Two, three and four sink diode units trade the two ends
+against each other, and no fixed ratio keeps both above 30 mV.
 
 10.4 Failures met on the way
 ----------------------------
 
 These were met while sizing the start-up on the schematic core with its
-macro loads (ramp decks of ``make ramps`` and ``scripts/spice-run
-benches/refstart.sp``):
+macro loads (ramp decks of ``make ramps``, ``scripts/spice-run
+benches/refstart.sp`` and the review's power-cycle decks):
 
 - A re-arm source on s, a long PMOS always on while enabled, brought the
   reference back after every ramp, but drew 180 nA at ff, 1.32 V, 125 C once
@@ -1071,19 +1077,32 @@ benches/refstart.sp``):
   without it. A zero-state detector that draws nothing needs a signal that
   differs between the zero state and the running state by more than a
   threshold at every corner, and when hot node c runs at 0.19 V against
-  0.14 V of leakage. The re-arm was dropped for the level gate.
-- With the flip gated on the loop's current but no level device, the latch
+  0.14 V of leakage. The re-arm was dropped.
+- With the flip gated on the loop's current and the previous bias, the latch
   settled flipped at ss, 1.08 V, 0 C in a 500 us ramp. Below about 0.4 V of
   supply the reference carried 0.1 nA, its copy in the sense beat the
-  keeper's sub-threshold current, and sb rose with the supply. The level
-  device blocks the sense there.
+  keeper's sub-threshold current, and sb rose with the supply. A level
+  device, a short NMOS with its gate on vdd in series with the sense, fixed
+  it.
 - With the keeper at 0.15 by 4 um the latch did not flip on a restart at ff,
   1.32 V, 125 C: the mirror carried 1.57 uA with the actuator on, and the
   keeper 1.6 uA. The keeper went to 8 um and the actuator to 80 um.
 - The c-gated device of the sense at 8 by 8 um held the sense under the
-  keeper at ff, 1.32 V, 125 C, where c is 0.19 V. It is now 32 by 2 um. The
-  zero-state leakage that it lets through when hot is nA, against a keeper
-  of 0.8 uA.
+  keeper at ff, 1.32 V, 125 C, where c is 0.19 V. It is now 32 by 2 um.
+- At 8 um the keeper still held the latch armed at ff, 1.32 V, 125 C with
+  wcs rppd, and in 9 of 30 mismatch samples with typical rppd, so the
+  actuators stayed on and raised the fast speed by 19.7 % (design review,
+  section 8, R2). The keeper is now 12 um long, and the latch pull-up 36 um
+  to keep its third of the keeper.
+- After a power cycle at ss, 1.08 V, -40 C (1 ms at 0 V, then a 5 us ramp)
+  the current took 24.7 us to reach 90 % (R1). The coupling capacitor had
+  pulled s to -0.26 V as the supply fell, and the level device, off with the
+  supply, left it no path back, so sb led s at the next ramp. A long NMOS
+  from s to ground with its gate on vss returned s to ground, but leaked
+  enough at low supply to keep the latch from arming in a 500 us ramp at
+  -20 C (37 us). With the bias copy on e the level device was no longer
+  needed for slow ramps (section 10.5), so it was removed, and the worst
+  power-cycle case fell to 16.5 us.
 - Ramp runs of 10 ms stalled the step control on the enable inverter with a
   1 us step cap. The ramp decks cap the step at 0.5 us.
 
@@ -1094,10 +1113,17 @@ With the bias copy on e, the reference no longer holds its zero state
 through a slow ramp above about -30 C. A core without any start-up, on a
 1 ms ramp at ss, 1.08 V, left its zero state by itself at 0 C, 27 C and
 125 C, but stayed at 31 pA at -40 C; a 5 us ramp left it at 41 pA at -40 C
-and 0.3 nA at 0 C. With the previous bias (xmrb on d), the same ramp at
-0 C left the core with the earlier start-up at 0.4 nA 40 us after the ramp.
-The start-up is therefore what brings the reference up after a fast ramp
-and at the cold end, where the zero state is stable. The earlier start-up,
-with its early flip, also starts the new reference after every ramp of the
-grid of section 10.6 on the extracted core, so the planted fault that
-restores it cannot fail start_slow_ramp (section 10.6).
+and 0.3 nA at 0 C (schematic). With the previous bias (xmrb on d), the same
+1 ms ramp at 0 C left the core with the earlier start-up at 0.4 nA 40 us
+after the ramp. The start-up is therefore what brings the reference up after
+a fast ramp and at the cold end, where the zero state is stable.
+
+The earlier start-up, with its early flip, also starts the new reference
+after every 1 ms ramp of start_slow_ramp on the extracted core (20 runs,
+every corner and -40, 0, 27 and 125 C), after ramps of 100 us to 2 ms at
+-20 to 15 C (four corners) and after 5 and 10 ms ramps (six corners, -40 to
+60 C), all within 2 us of the ramp's end (``scripts/spice-run`` on the ramp
+decks with the fault applied to a copy). The planted fault that restores it
+therefore does not fail start_slow_ramp. Faults that remove the coupling
+capacitor, or move it to sb, fail the schematic at ss, 1.08 V, -40 C but not
+the extracted core, where s has 25 fF of wiring to vdd.
