@@ -22,7 +22,7 @@ xsbp    sb    s     vdd   vdd  sg13_lv_pmos w=0.15u l=36u    $ a third of the ke
 xsbn    sb    s     vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic
 
 * Power-up arming
-xarm    s     vdd   s     s    sg13_lv_pmos w=4u l=2u        $ about 100 fF to vdd, in accumulation
+xarm    s     vdd   s     s    sg13_lv_pmos w=8u l=2u        $ about 200 fF to vdd, in accumulation
 xhold   vss   sb    vss   vss  sg13_lv_nmos w=2u l=1u        $ smaller, holds sb at ground during a ramp
 
 * Re-arm in power-down

@@ -157,7 +157,7 @@ LOGIC = [
 # xarm is a capacitor on node s, in an n-well of its own tied to s
 ARM = [
     ntap("s"),
-    pmos("xarm", 4, 2, 1, "s", "vdd", "s"),
+    pmos("xarm", 8, 2, 1, "s", "vdd", "s"),
 ]
 
 # Cascodes: ABCD DCBA with a well tie at the centre, two fingers a unit, drain in the middle.
