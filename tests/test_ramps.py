@@ -30,3 +30,15 @@ def test_misses_list_late_missing_and_broken_runs():
     lost = "\n".join(ramps.misses(runs))
     assert "_1us" not in lost
     assert "_5us: 20.50" in lost and "_50us: none" in lost and "_500us: no t10_us line" in lost
+
+
+def test_cycle_deck_returns_after_the_off_time():
+    deck = ramps.core_deck(ramps.Case("cycle", "schematic", "ss", "1.08", "-40", 300))
+    assert "cycle_core:" in deck and ".param    tramp = 300u" in deck and "toff = 1m" in deck
+    assert "{tback + tramp} {vdd}" in deck
+
+
+def test_cycle_cases_cover_the_cold_end_only():
+    found = ramps.cases(["schematic"], ["cycle"])
+    assert {case.temp for case in found} == {"-40", "-20"}
+    assert len(found) == len(ramps.CYCLE_CORNERS) * len(ramps.CYCLE_TEMPS) * len(ramps.CYCLE_RAMPS)

@@ -24,12 +24,19 @@ ROOT      = Path(__file__).resolve().parents[2]
 OUTPUT    = ROOT / "build" / "design" / "ramps"
 EXTRACTED = ROOT / "build" / "extracted" / "tf_core.spice"
 CORE_DECK = ROOT / "benches" / "design" / "ramp_core.sp"
+CYCLE_DECK = ROOT / "benches" / "design" / "cycle_core.sp"
 START     = ROOT / "benches" / "start"
 
 CORNERS      = (("ss", "1.08"), ("tt", "1.2"), ("ff", "1.32"), ("sf", "1.08"), ("fs", "1.08"))
 TEMPERATURES = ("-40", "-20", "0", "27", "85", "125")
 RAMPS_US     = (1, 5, 50, 500, 5000, 10000)
 MACRO_RAMPS  = (1, 5, 50)
+
+# Power cycles: the supply off for 1 ms after a run, then back in each ramp,
+# at the cold end, where the arming capacitor's charge has no way back
+CYCLE_CORNERS = (("ss", "1.08"), ("sf", "1.08"))
+CYCLE_TEMPS   = ("-40", "-20")
+CYCLE_RAMPS   = (5, 30, 100, 300)
 LIMIT_US     = 20
 PASSIVES     = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 DIODES       = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
@@ -75,7 +82,8 @@ def netlist_lines(core):
 
 
 def core_deck(case):
-    title, body = CORE_DECK.read_text().split("\n", 1)
+    deck = CYCLE_DECK if case.kind == "cycle" else CORE_DECK
+    title, body = deck.read_text().split("\n", 1)
     body = body.replace(".include circuits/tempfreq.spice\n", "")
     body = body.replace(".param    tramp = 5u", f".param    tramp = {case.ramp_us}u", 1)
     lines = [title, header_text(case).rstrip("\n"), *netlist_lines(case.core),
@@ -108,7 +116,7 @@ def macro_deck(case):
 # ----------------------------------------------------------------------------
 def run_case(case):
     folder = OUTPUT / "runs" / case.name
-    if case.kind == "core":
+    if case.kind in ("core", "cycle"):
         output = run_deck(core_deck(case), folder, output="run.log", timeout=TIMEOUT)
         values, problems = read_figures(output.read_text(), ("t10_us", "i_steady_ua"))
         if problems:
@@ -133,6 +141,9 @@ def cases(cores, kinds):
             found += [Case("core", core, process, vdd, temp, ramp) for ramp in RAMPS_US]
         if "macro" in kinds:
             found += [Case("macro", core, process, vdd, temp, ramp) for ramp in MACRO_RAMPS]
+    if "cycle" in kinds:
+        for core, (process, vdd), temp in itertools.product(cores, CYCLE_CORNERS, CYCLE_TEMPS):
+            found += [Case("cycle", core, process, vdd, temp, ramp) for ramp in CYCLE_RAMPS]
     return found
 
 
@@ -149,16 +160,19 @@ def cell(result):
 
 def tables(runs, cores, kinds):
     text = ""
-    for core, kind in itertools.product(cores, ("core", "macro")):
+    whats = {"core": "time from the end of the ramp until the reference current is within 10 % of a steady core's",
+             "macro": "end of the first full output period after the end of the ramp",
+             "cycle": "as the core runs, after 1 ms at 0 V that followed a run"}
+    for core, kind in itertools.product(cores, ("core", "macro", "cycle")):
         if kind not in kinds:
             continue
-        ramps = RAMPS_US if kind == "core" else MACRO_RAMPS
-        what = ("time from the end of the ramp until the reference current is within 10 % of a steady core's"
-                if kind == "core" else "end of the first full output period after the end of the ramp")
-        text += f"\n{core} core, {kind} runs: {what}, us\n\n"
+        ramps = {"core": RAMPS_US, "macro": MACRO_RAMPS, "cycle": CYCLE_RAMPS}[kind]
+        points = (itertools.product(CYCLE_CORNERS, CYCLE_TEMPS) if kind == "cycle"
+                  else itertools.product(CORNERS, TEMPERATURES))
+        text += f"\n{core} core, {kind} runs: {whats[kind]}, us\n\n"
         header = ["corner", "temp_c"] + [f"{ramp} us" for ramp in ramps]
         rows = []
-        for (process, vdd), temp in itertools.product(CORNERS, TEMPERATURES):
+        for (process, vdd), temp in points:
             row = [f"{process} {vdd} V", temp]
             for ramp in ramps:
                 row.append(cell(runs[Case(kind, core, process, vdd, temp, ramp)]))
@@ -181,7 +195,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Reference and macro start after supply ramps")
     parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at once")
     parser.add_argument("--cores", default="schematic,extracted", help="schematic, extracted or both")
-    parser.add_argument("--kinds", default="core,macro", help="core, macro or both")
+    parser.add_argument("--kinds", default="core,macro,cycle", help="any of core, macro and cycle")
     args = parser.parse_args(argv)
     cores = [core for core in args.cores.split(",") if core]
     kinds = [kind for kind in args.kinds.split(",") if kind]
