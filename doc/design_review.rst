@@ -550,9 +550,13 @@ The findings are listed in the table below.
        same cases, 5.7 to 23 us ahead of failing. The latch flips at about
        0.73 V of supply and nothing re-arms it while en stays high.
      - blocks
-     - Open. The start-up must flip only once the reference sustains
-       itself, or re-arm from the zero state.
-     - None yet; the supported ramp is the 5 us of start_ramp.
+     - The flip waits for the loop's own current (a long actuator and a
+       keeper of 1.1 to 2.1 times its current), the latch arms by its own
+       preference (its pull-up a third of the keeper), and the arming
+       capacitor is 200 fF (design notes, section 10). Reviewed again in
+       section 8.
+     - Own row start_slow_ramp (1 ms ramp, every corner, -40, 0, 27 and
+       125 C); ``make ramps`` (datasheet, section 10.5).
    * - Z2
      - The speed ratio is under 3.6 at a passive crossing: 3.5982 at tt,
        1.32 V, -40 C with bcs MIM, 3.5867 at sf with bcs rppd too. About
@@ -568,8 +572,11 @@ The findings are listed in the table below.
        current (DIBL of minimum-length units), up to 12.8 uA; under
        mismatch mc2 keeps 6 mV and m1 none at ss, 1.08 V, -40 C.
      - risks
-     - Open.
-     - ``make refdc`` prints the bias current beside the margins.
+     - The bias device is fed by two sink diode units, twice the sink
+       diode's current (design notes, section 10.3). The mirror then loses
+       its margin at 125 C (section 8, R3).
+     - ``make refdc`` prints the bias current and its ratio at every corner
+       and the margins at -40 C over 10 mismatch samples at ss, 1.08 V.
    * - Z4
      - refstart passes a core whose actuator legs are tied off: the restart
        crawls up by leakage and passes the 100 nA level at 14 us.
@@ -632,3 +639,78 @@ The findings are listed in the table below.
      - risks
      - The datasheet states the temperatures that the figure covers.
      - Read.
+
+8 Review of the start-up after any ramp
+=======================================
+
+The start-up that flips on the loop's own current and the cascode bias of
+defined current went to one fresh reviewer with the specification before
+the final sizing. The reviewer read the circuits and the design notes and
+ran decks of the schematic core with its macro loads in a private copy:
+brown-outs to 0.3 to 0.9 V at 11 corners and crossings (132 runs), dips to
+0 to 0.4 V for 1 ms (70 runs), ramps stalled at 0.55 to 0.9 V (96 runs,
+and 120 mismatch runs), non-monotonic ramps (48 runs), en sequences around
+the ramp (84 runs), refstart on 100 mismatch samples at ss, 1.08 V, -40 and
+125 C and 30 at five other corners, refstart at the passive corners, the
+start-up's own current once up and the power-down current. No extracted
+core of the new start-up existed yet. Brown-outs, stalls, non-monotonic
+ramps and en sequences all came back within 3.1 us. The findings are
+listed in the table below, with the sizing they were found on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - After a power cycle at ss, 1.08 V, -40 C (1 ms at 0 V after a run)
+       the current took 24.7 us to reach 90 % after a 5 us ramp and 50.1 us
+       after a 300 us ramp; 6 of 20 mismatch samples took over 20 us after
+       a 5 us ramp (worst 94.7 us). The arming capacitor pulled s to
+       -0.19 V as the supply fell, and the level device in series with the
+       sense, off with the supply, left it there, so sb led s at the next
+       ramp.
+     - blocks
+     - The level device was removed, which the bias copy on e allows, and
+       the arming capacitor doubled to 200 fF, so the next ramp couples
+       more charge onto s than the fall took away (design notes, section
+       10.4). On the schematic, 20 mismatch samples after 1 ms at 0 V came
+       back within 0.51 us after a 5 us ramp and before the end of 30, 100
+       and 300 us ramps.
+     - ``make ramps``, cycle runs at ss and sf, 1.08 V, -40 and -20 C
+       (datasheet, section 10.5).
+   * - R2
+     - The keeper at 0.15 by 8 um held the latch armed while the reference
+       ran at ff, 1.32 V, 125 C with wcs rppd, and in 9 of 30 mismatch
+       samples with typical rppd. The actuators then stayed on, the
+       start-up drew 0.85 uA, and the fast speed rose by 19.7 %.
+     - blocks
+     - The keeper is 12 um long. refstart passes at ff, 1.32 V, 125 C with
+       wcs rppd and on 24 mismatch samples with typical rppd (schematic).
+     - Rows start_mismatch and the ratio and frequency rows at the fast
+       corner; ``make start-mismatch``.
+   * - R3
+     - With a fixed bias ratio the mirror devices mp1 to mp4 keep under
+       30 mV at 125 C at every corner, and less than zero at ff: -8 and
+       -2 mV at ff, 1.08 V with the bias device at W/L 1.9; under mismatch
+       mc2 keeps 27 mV at ss, 1.08 V, -40 C. No fixed ratio holds both ends.
+     - risks
+     - Open. The bias device keeps a quarter of the mirror W/L as the plan
+       has it, which favours the cold end (design notes, section 10.3). A
+       bias current whose ratio to the branch current rises with
+       temperature would hold both; listed in signoff/pending.
+     - ``make refdc``, nominal and 10 mismatch samples at ss, 1.08 V.
+   * - R4
+     - The design notes gave the running current at ff, 1.32 V, 125 C as
+       0.72 uA in the text and 0.92 uA in the table, and two ratios of
+       keeper to actuator. The power-down current at ff, 1.32 V, 125 C rose
+       from 112.8 to 147.8 nA through the wider c-gated sense device
+       (``make pdleak``).
+     - cosmetic
+     - The notes were corrected; the power-down figure is measured again in
+       the sign-off (idd_pd, at most 250 nA).
+     - Read; row idd_pd.
