@@ -409,21 +409,26 @@ rest is junction and gate leakage.
 ==========
 
 A half latch senses the branch current. Its sense is a copy of the sink
-diode in series with a long device on the gate of the NMOS pair, so it sinks
-a copy of the reference current from the latch node once current flows and
+diode in series with a device on the gate of the NMOS pair, so it sinks a
+copy of the reference current from the latch node once current flows and
 the pair's gate has risen. Both are off while the reference sits in its zero
-state and in power-down. While the reference is off the
-latch holds the actuator on, which pulls both the mirror gate and the
-cascode gate toward mid-supply through long devices, each with a short
-device in series that blocks its leakage once the reference runs. Once the
-copy's current beats the keeper, the latch flips, the keeper turns off, and
-the start-up draws no current. Power-down pulls the PMOS gates to vdd, the
+state and in power-down. While the reference is off the latch holds the
+actuator on, which pulls the mirror gate through a long device that forces
+0.1 to 1 uA, less than the running current at every corner, and the cascode
+gate toward mid-supply. The keeper carries 1.1 to 2.1 times the actuator's
+current, so the latch flips only once the loop itself carries more than the
+actuator forces. Then the keeper turns off and the start-up draws only
+leakage: 17.4 nA at ff, 1.32 V, 125 C, 1.2 nA at tt, 1.20 V, 27 C and
+0.12 nA at ss, 1.08 V, -40 C (``make startcur``, schematic, start-up supply
+read apart from the reference). Power-down pulls the PMOS gates to vdd, the
 NMOS gates and vc to ground, opens every long device that would hold vdd,
 and re-arms the latch, so every enable starts from the same state.
-Capacitors on the latch arm it during a supply ramp with en high when
-cold. At 125 C the latch does not arm during a ramp, and the reference
-leaves its zero state by leakage, within 0.3 us of the ramp's end in the
-schematic runs of the design notes, section 8.5.
+
+During a supply ramp with en high the latch is armed by 200 fF of coupling
+from vdd, and on a ramp too slow for the coupling by its own preference:
+the latch inverter's pull-up is a third of the keeper. At 125 C the
+reference leaves its zero state while the supply rises and is up by the end
+of a 5 us ramp, so the latch does not need to arm there.
 
 The start bench runs each event on a macro of its own. A full period runs
 from one rising edge of out to the next, and counts only when its high and
