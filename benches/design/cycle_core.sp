@@ -49,7 +49,8 @@ let t10_us = 0
 if t_last ge tramp
   let t10_us = (t_last - tramp)*1e6
 end
-meas tran i_steady find i(vamb) at=$&tstop
+let tread = tstop - 0.1u
+meas tran i_steady find i(vamb) at=$&tread
 let i_steady_ua = i_steady*1e6
 echo "t10_us = $&t10_us"
 echo "i_steady_ua = $&i_steady_ua"
