@@ -8,8 +8,8 @@
 * Bias mirror
 * ----------------------------------------------------------------------------
 xbias   ibias ibias vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=2  $ unit, moderate inversion at 2 uA
-xtail   tail  ibias vdd   vdd sg13_lv_pmos w=10u  l=1u    ng=5  $ 2.5 units, input gm sets the delay
-xload2  o2    ibias vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=2  $ one unit, matches xmird current
+xtail   tail  ibias vdd   vdd sg13_lv_pmos w=14u  l=1u    ng=7  $ 3.5 units, input gm sets the delay
+xload2  o2    ibias vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=2  $ one unit
 
 * ----------------------------------------------------------------------------
 * Threshold switch
@@ -24,14 +24,22 @@ xpassl  vth   gl    vl    vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum, small
 * on vc instead of the 60 kohm ladder tap, where it shifted the threshold by about 1 mV.
 xinp    o1    vc    tail  vdd sg13_lv_pmos w=3u   l=0.18u ng=2  $ short, weak inversion and low load on vc and o1
 xinn    d1    vth   tail  vdd sg13_lv_pmos w=3u   l=0.18u ng=2  $ matched to xinp
-xmird   d1    d1    vss   vss sg13_lv_nmos w=0.3u l=0.5u  ng=1  $ small, low capacitance
-xmiro   o1    d1    vss   vss sg13_lv_nmos w=0.3u l=0.5u  ng=1  $ matched to xmird
+xmird   d1    d1    vss   vss sg13_lv_nmos w=0.42u l=0.5u ng=1  $ small, low capacitance, density kept with the tail
+xmiro   o1    d1    vss   vss sg13_lv_nmos w=0.42u l=0.5u ng=1  $ matched to xmird
 
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-xgain   o2    o1    foot  vss sg13_lv_nmos w=0.3u l=0.5u  ng=1  $ as xmird, trips near balance
+xgain   o2    o1    foot  vss sg13_lv_nmos w=0.3u l=0.3u  ng=1  $ short for gm at a small load on o1
 xfoot   foot  en    vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=1  $ stacks xgain leakage, few mV drop
+
+* Feedback from o2 to the mirror diode
+* The capacitor returns the swing of o2 to d1, and the mirror passes it on to
+* o1 in the direction of the decision, so the two stages regenerate once o2
+* leaves its rail. It has no DC path and adds no static hysteresis. At the
+* ramp rates of the sensor the comparator then trips about 1.5 mV before each
+* threshold, which narrows the window by about 2 % at either speed.
+xboost  d1    o2    cap_cmim w=1.6u l=1.6u                      $ about 4 fF, bottom plate on the driven node
 
 * ----------------------------------------------------------------------------
 * Output logic

@@ -2,13 +2,15 @@ tf_comp open-loop testbench, triangle on vc at the real ramp slope
 * ----------------------------------------------------------------------------
 * comp.sp    tf_comp delay, supply current and power-down current
 * ----------------------------------------------------------------------------
-.include sg13g2_stdcell.spice
-.include circuits/tf_comp.spice
+* The blocks and the core (schematic, or the extracted one named by CORE) come
+* in through the top level.
+.include circuits/tempfreq.spice
 .option method=gear reltol=1e-4
 
-* The ramp slope follows ib as it does on the chip: ib into 3.3 pF (fast) or 13.2 pF (slow).
-.param ib=2u cramp=3.3p
-.param slope={ib/cramp}
+* The ramp slope follows the charge current ich as it does on the chip: ich
+* into 3.3 pF (fast) or four times that (slow). ib is the comparator bias.
+.param ib=2u ich=2u cramp=3.3p
+.param slope={ich/cramp}
 .param ton=2u tstart={ton+0.2u} trise={0.35/slope} thalf={0.25/slope}
 
 * ----------------------------------------------------------------------------
@@ -48,41 +50,71 @@ xlchg   0     chg   0     0   sg13_lv_nmos w=1u l=0.3u
 xlchgb  0     chgb  0     0   sg13_lv_nmos w=1u l=0.3u
 xlout   outb  out   vddl  0   sg13g2_inv_1
 
-.save v(vdd) v(vc) v(chg) v(chgb) v(out) i(vdd)
+* ----------------------------------------------------------------------------
+* Corner bias from the core
+* ----------------------------------------------------------------------------
+* A running core on its own supply, charging with vc held mid-ramp. Its
+* charge current sets the ramp of the corner case, and its bias copy, read
+* into a copy of the comparator's diode, sets that case's ib.
+vcore   vcore 0     {vdd}
+vhold   vch   0     0.225
+vcmeter vcore cbd   0
+xcbias  ibc   ibc   cbd   cbd sg13_lv_pmos w=4u   l=1u    ng=2
+xcore   vcore 0 vcore vcore 0 vch ibc tf_core
+
+.save v(vdd) v(vc) v(chg) v(chgb) v(out) i(vdd) i(vhold) i(vcmeter)
 
 .control
-* Cases: 2 uA fast, 2 uA slow, 0.4 uA fast, 6 uA fast
-foreach k 1 2 3 4
-  if $k = 1
-    let ibv = 2e-6
-    let cv = 3.3e-12
-  end
+* Core currents at this corner
+op
+let ich_core_ua = i(vhold)*1e6
+let ib_core_ua = i(vcmeter)*1e6
+echo "ich_core_ua = $&ich_core_ua"
+echo "ib_core_ua = $&ib_core_ua"
+set ich_core = $&i(vhold)
+set ib_core = $&i(vcmeter)
+
+* Cases: 2 uA fast, 2 uA slow, 0.4 uA fast, 6 uA fast, core currents fast and slow
+foreach k 1 2 3 4 5 6
+  set ibs = 2e-6
+  set cvs = 3.3e-12
   if $k = 2
-    let ibv = 2e-6
-    let cv = 13.2e-12
+    set cvs = 13.2e-12
   end
   if $k = 3
-    let ibv = 0.4e-6
-    let cv = 3.3e-12
+    set ibs = 0.4e-6
   end
   if $k = 4
-    let ibv = 6e-6
-    let cv = 3.3e-12
+    set ibs = 6e-6
   end
-  alterparam ib = $&ibv
-  alterparam cramp = $&cv
+  set ichs = $ibs
+  if $k ge 5
+    set ibs = $ib_core
+    set ichs = $ich_core
+  end
+  if $k = 6
+    set cvs = 13.2e-12
+  end
+  alterparam ib = $ibs
+  alterparam ich = $ichs
+  alterparam cramp = $cvs
   reset
-  let tstop = 2.2e-6 + 1.35*cv/ibv
+  let tstop = 2.2e-6 + 1.35*$cvs/$ichs
   tran 0.5n $&tstop
   let vmid = v(vdd)[0]/2
 
 * Second rising and falling threshold crossings
-  meas tran tvh   when v(vc)=0.30 rise=2
-  meas tran tchgf when v(chg)=$&vmid fall=2
-  meas tran tvl   when v(vc)=0.15 fall=2
-  meas tran tchgr when v(chg)=$&vmid rise=3
+* Each crossing is the first one after the turn of the ramp before it. The
+* comparator's kickback moves vc by a fraction of a millivolt, so a decision
+* right at the threshold would count twice by edge number alone.
+  let tvalley = 2.2e-6 + 0.60*$cvs/$ichs
+  let tpeak = 2.2e-6 + 0.85*$cvs/$ichs
+  meas tran tvh   when v(vc)=0.30 rise=1 td=$&tvalley
+  meas tran tchgf when v(chg)=$&vmid fall=1 td=$&tvalley
+  meas tran tvl   when v(vc)=0.15 fall=1 td=$&tpeak
+  meas tran tchgr when v(chg)=$&vmid rise=1 td=$&tpeak
   meas tran tper1 when v(vc)=0.30 rise=1
-  meas tran tper2 when v(vc)=0.30 rise=2
+  let tper2 = tvh
   meas tran iavg  avg i(vdd) from=tper1 to=tper2
   meas tran ipd   avg i(vdd) from=1u to=2u
   meas tran vchg0 find v(chg) at=1.9u
@@ -91,7 +123,7 @@ foreach k 1 2 3 4
   meas tran vchg1 find v(chg) at=2.15u
   let td_up = (tchgf - tvh)*1e9
   let td_dn = (tchgr - tvl)*1e9
-  let tideal = 2*cv*0.15/ibv
+  let tideal = 2*$cvs*0.15/$ichs
 * In the loop each delay also adds an overshoot that the next ramp has to cover, so it counts twice.
   let td_pct = 2*(tchgf - tvh + tchgr - tvl)/tideal*100
   let ion_ua = -iavg*1e6
@@ -122,6 +154,22 @@ foreach k 1 2 3 4
     echo "td_up_ib6_ns = $&td_up"
     echo "td_dn_ib6_ns = $&td_dn"
     echo "td_ib6_pct = $&td_pct"
+  end
+  if $k = 5
+    echo "td_up_core_ns = $&td_up"
+    echo "td_dn_core_ns = $&td_dn"
+    echo "td_core_pct = $&td_pct"
+    set fast_pct = $&td_pct
+  end
+  if $k = 6
+    echo "td_up_slow_core_ns = $&td_up"
+    echo "td_dn_slow_core_ns = $&td_dn"
+    echo "td_slow_core_pct = $&td_pct"
+* The part of the delay that stays fixed in time between the two speeds is
+* what pulls the speed ratio below the capacitor ratio. The rest scales with
+* the ramp like a threshold shift.
+    let td_fixed_pct = 4*($fast_pct - td_pct)/3
+    echo "td_fixed_pct = $&td_fixed_pct"
   end
 end
 .endc

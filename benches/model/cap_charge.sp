@@ -9,7 +9,7 @@ vfast   low     0       0
 * vc held at mid-swing until 1 us, so that the switched bank starts where
 * the oscillator keeps it (a hot, leaky switch would otherwise charge it
 * during the ramps). Then down below 0.1 V, up to about 0.4 V and down again.
-.param cfast_est=3.4p  cslow_est=13.6p
+.param cfast_est=3.4p  cslow_est=15.0p
 .param tfast_0={cfast_est*0.14/discharge_a}  tfast_up={cfast_est*0.32/charge_a}  tfast_dn={cfast_est*0.32/discharge_a}
 .param tslow_0={cslow_est*0.14/discharge_a}  tslow_up={cslow_est*0.32/charge_a}  tslow_dn={cslow_est*0.32/discharge_a}
 .csparam tstop={1.1u + tslow_0 + tslow_up + tslow_dn}
