@@ -659,9 +659,10 @@ Metal1, none on the others).
 10 Design runs
 ==============
 
-These runs are make targets outside CI, on the extracted core of commit
-e46726b (circuits digest 6f5d1bb21251), whose circuits the sign-off of
-section 4 also runs.
+These runs are make targets outside CI. Sections 10.2 to 10.4 ran on the
+extracted core of commit e46726b (circuits digest 6f5d1bb21251) and have not
+been repeated on the present reference; sections 10.1 and 10.5 ran on the
+present start-up and bias.
 
 10.1 Start-up under mismatch
 ----------------------------
@@ -672,13 +673,14 @@ mismatch samples at ss, 1.08 V, -40 C and 125 C, with seeds 1001 to 1500 at
 each temperature, apart from the sign-off's own. A sample passes when both
 cores reach 90 % of their own settled current within 10 us of the end of
 the ramp and of the restart, with both latches flipped (design notes,
-section 9.2). None of the 1000 samples failed. At -40 C the latch armed
-during every ramp, and the current reached 90 % at most 3.94 us after the
-ramp and 0.616 us after the restart. At 125 C the latch armed in none of the
-500 ramps, and the current was already above 90 % at the ramp's end in every
-one, having left its zero state by leakage; it reached 90 % at most
-0.577 us after the restart (build/design/startmismatch, circuits digest
-6f5d1bb21251).
+section 9.2). None of the 1000 samples failed (extracted core, circuits
+digest c744f8ba7aca; the comparator and the slow bank changed after it, and
+neither is in the bench). At -40 C the latch armed during every ramp, and
+the current reached 90 % at most 2.03 us after the ramp and 3.32 us after
+the restart. At 125 C the reference was up by the end of every ramp, having
+left its zero state while the supply rose, and the latch armed in none; the
+current reached 90 % at most 3.69 us after the restart. The previous
+start-up took up to 3.94 and 0.62 us on the previous reference.
 
 10.2 Trim at every supply
 -------------------------
@@ -766,10 +768,13 @@ recorded run also ran freq, whose figures ratio repeats) at five crossings
 of the corner ranges: ss, 1.08 V, -40 C and ss, 1.32 V,
 -40 C with wcs passives, ff, 1.08 V, 125 C with bcs passives, and the
 passives against the transistors, ss, 1.08 V, -40 C with bcs passives and
-ff, 1.32 V, 125 C with wcs passives. All 45 runs ran. One figure misses its
-row: the speed ratio is 3.587 at ss, 1.08 V, -40 C with bcs passives, under
-the specification's 3.6. The smaller bcs capacitor shortens the period but
-not the comparator's fixed delay. This case is listed as unmet (section 11).
+ff, 1.32 V, 125 C with wcs passives. All 45 runs ran. One figure missed its
+row on that reference: the speed ratio was 3.587 at ss, 1.08 V, -40 C with
+bcs passives, under the specification's 3.6. The smaller bcs capacitor
+shortens the period but not the comparator's fixed delay. The ratio at the
+passive crossings is now a pair of rows of the project's own,
+ratio_crossing_low and ratio_crossing_high, and lies between 3.925 and 4.075
+on the present comparator and bank (section 4).
 The other figures at the crossings are listed below.
 
 .. list-table::
@@ -826,28 +831,25 @@ cold crossings give none.
 11 Unmet items
 ==============
 
-No row of the sign-off is missed (sign-off run of section 4). The stretch
-row freq_sigma is 1.59 % against 1.5 %; trim_error_stretch is met. The items
-below are left open, and signoff/pending lists each of them with its figure.
+The items below are left open, and signoff/pending lists each of them with
+its figure. The sign-off run and its stretch rows are given in section 4.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - Speed ratio at a passive crossing
-     - 3.587 at ss, 1.08 V, -40 C with bcs passives (section 10.4), under
-       the specification's 3.6
+   * - Planted start-up fault
+     - the start-up at its earlier sizes, which flips on the actuator's own
+       current, still starts the present reference after every ramp of
+       start_slow_ramp, so the fault is not caught (design notes, section
+       10.5)
    * - Saturation margins
-     - m1 keeps 9 mV and m1b, the sink ns and the diode-side cascode mc1
-       are below zero, against the 30 mV target; the sink and mc1 cannot
-       reach it by sizing (design notes, section 8.6)
-   * - Start-up after a slow supply ramp
-     - only the 5 us ramp is covered; the latch's arming follows the
-       ramp's slope, and it does not arm during a ramp at 125 C, where the
-       reference leaves its zero state by leakage (section 10.1)
-   * - Cascode bias current
-     - set by DIBL in xmrb, 2.3 to 7.1 times the branch current
+     - the mirror devices mp1 to mp4 keep -19 to -14 mV at ff, 1.08 V,
+       125 C with the fixed bias ratio; m1 keeps 8 mV and m1b, the sink ns
+       and the diode-side cascode mc1 are below zero, against the 30 mV
+       target; the sink and mc1 cannot reach it by sizing (design notes,
+       sections 8.6 and 10.3)
    * - Matching
      - MR is 2.1 um2, short of the 5 um2 that the spread budget asked for
    * - Drawing
