@@ -31,13 +31,28 @@ The output period is
 
     T = C dV / Ic + C dV / Id + td_up + td_dn
 
-with C = 3.3 pF (fast speed) or 13.2 pF (slow speed) plus the wiring on vc,
+with C = 3.3 pF (fast speed) or 14.65 pF (slow speed) plus the wiring on vc,
 dV = vh - vl = 0.15 V, and Ic and Id the charge and discharge currents.
 td_up and td_dn are each threshold's share of the period. At the top
 threshold it is the comparator delay counted (1 + Ic/Id) times, because vc
 overshoots during the decision and has to come back, plus the core's
 switching charge taken back at Id; at the bottom likewise. Section 8 gives
 the terms.
+
+The slow bank holds thirteen 0.825 pF units and one square unit at 0.63 of
+their area, 4.40 times the fast capacitance (14.65 against 3.33 pF at tt,
+27 C, ``make cap``). The excess over four offsets the fixed time of each
+period, so the speed ratio lies between 3.92 and 4.08 over the corners and
+the passive crossings on the extracted core. The comparator's first stage
+runs at 3.5 times the branch current, and a 4 fF MIM capacitor from its
+second-stage output to the mirror diode makes the two stages regenerate once
+the second stage leaves its rail. It carries no DC current, so the
+thresholds have no static hysteresis. The comparator's delays take 1.0 to
+3.4 % of the fast period at the nine corners of ss, tt and ff at -40, 27 and
+125 C, counted twice for the overshoot, of which 3.1 to 5.1 % is fixed in
+time and the rest an early trip of about 1.5 mV at each threshold that
+scales with the ramp (``make comp``, schematic, each corner's own charge and
+bias currents).
 
 2 Ports
 =======

@@ -13,9 +13,10 @@ the output is a square wave near 2 MHz (fast speed) or 0.5 MHz (slow speed) at
 of 2^10 to 2^19 cycles of a 50 MHz clock, and temperature is recovered
 off-chip by a two-point trim. An event-free Verilog-A model, whose terms come
 from block runs, stands in for the macro in long logic simulations. A
-restartable static start-up, which senses a copy of the reference current,
-brings the reference up at every enable, after every power-down and after a
-5 us supply ramp, and draws nothing once the reference runs.
+restartable static start-up, which senses a copy of the reference current
+and flips only once the loop carries its own current, brings the reference
+up at every enable, after every power-down and after supply ramps of 1 us to
+10 ms, and draws only leakage once the reference runs.
 
 ```
     vref ──> [ tf_div ] ──vh,vl──> [ tf_comp ] ──> out
@@ -35,10 +36,10 @@ the macro simulates its extracted netlist.
 |---|---|---|
 | tf_core | circuits/tf_core.spice, layout/tf_core.py | tf_ref and tf_startup, drawn with common-centroid mirror, pair, MR and sinks, dummies and ties |
 | tf_ref | circuits/tf_ref.spice | beta multiplier with an rppd string under M1, cascoded PMOS mirrors, charge source, discharge sink, comparator bias, power-down clamps |
-| tf_startup | circuits/tf_startup.spice | restartable static start-up (half latch sensing a copy of the sink diode's current) |
+| tf_startup | circuits/tf_startup.spice | restartable static start-up (half latch sensing a copy of the sink diode's current, flipping only once the loop carries more than the actuator forces) |
 | tf_div | circuits/tf_div.spice | rppd ladder, vh = 0.30 V and vl = 0.15 V from vref, ground switch |
-| tf_cap | circuits/tf_cap.spice | 16 cap_cmim units, 12 behind the range switch |
-| tf_comp | circuits/tf_comp.spice | PMOS-input two-stage comparator, threshold switch, output buffer |
+| tf_cap | circuits/tf_cap.spice | cap_cmim units, 4 fixed and 13.63 behind the range switch |
+| tf_comp | circuits/tf_comp.spice | PMOS-input two-stage comparator with a regenerating feedback capacitor, threshold switch, output buffer |
 | tempfreq | circuits/tempfreq.spice | top level, instances and estimated wiring |
 | tf_counter | rtl/tf_counter.sv, flow/ | edge counter over a pin-selected window, through the kit's OpenROAD flow |
 | tf_sensor | model/tf_sensor.va | event-free model of the macro for OpenVAF, terms from the model bench |
@@ -138,9 +139,10 @@ the typical corner with `make model` (the model against the transistors) and
 `make reset` and `make flow` run the counter's benches and its OpenROAD flow
 by themselves. Design benches run outside the sign-off with `make refdc`,
 `make refbreak`, `make refleak`, `make pdleak`, `make refloop`, `make comp`,
-`make div`, `make cap` and `make calibration`; the recorded sweeps `make
-crossings`, `make trim-supplies`, `make trim-mismatch` and `make
-start-mismatch` run the extracted core, and their results are in the
+`make div`, `make cap`, `make startcur` and `make calibration`; the
+recorded sweeps `make crossings`, `make ramps`, `make trim-supplies`, `make
+trim-mismatch` and `make start-mismatch` run the extracted core (`make
+ramps` the schematic core as well), and their results are in the
 datasheet, section 10 (Design runs).
 
 Python 3.11 with numpy, scipy and pytest runs the measurement code, the
