@@ -49,10 +49,12 @@ second-stage output to the mirror diode makes the two stages regenerate once
 the second stage leaves its rail. It carries no DC current, so the
 thresholds have no static hysteresis. The comparator's delays take 1.0 to
 3.4 % of the fast period at the nine corners of ss, tt and ff at -40, 27 and
-125 C, counted twice for the overshoot, of which 3.1 to 5.1 % is fixed in
-time and the rest an early trip of about 1.5 mV at each threshold that
-scales with the ramp (``make comp``, schematic, each corner's own charge and
-bias currents).
+125 C, counted twice for the overshoot (``make comp``, schematic, each
+corner's own charge and bias currents). That sum holds a part fixed in time,
+3.1 to 5.1 %, which sets the speed ratio, and an early trip of about 1.5 mV
+at each threshold, which scales with the ramp and shortens both speeds
+alike. The fixed part is still over the plan's 4 % at ss and at tt below
+27 C, and the bank is centred on it.
 
 2 Ports
 =======
