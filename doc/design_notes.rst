@@ -1127,3 +1127,43 @@ decks with the fault applied to a copy). The planted fault that restores it
 therefore does not fail start_slow_ramp. Faults that remove the coupling
 capacitor, or move it to sb, fail the schematic at ss, 1.08 V, -40 C but not
 the extracted core, where s has 25 fF of wiring to vdd.
+
+11 Comparator delay and slow bank
+=================================
+
+The speed ratio on the extracted core was 3.56 to 3.68 over the corners and
+passive crossings (design review, section 7, Z2), about 10 % short of the
+capacitance ratio. ``make comp`` now takes the ramp and the bias of each
+corner from a running core and runs both speeds, so that it prints the
+comparator's share of the fast period and the part of it that stays fixed in
+time, which is what lowers the ratio. The share was 4.8 to 6.8 % and the
+fixed part 4.4 to 6.1 %.
+
+These were met on the way (schematic, ``make comp``):
+
+- Resizing alone (tail up to four units, the mirror and second-stage
+  lengths, the input width, the output gate and a smaller load) stopped near
+  5.2 % of fixed time at ss, 1.08 V, -40 C, where the gm over capacitance of
+  the small devices and the slew of o2 set the time.
+- Feedback from chg or chgb did nothing, because it acts after the decision.
+- A second-stage input device of 0.13 to 0.2 um moved its trip point far
+  from the first stage's balance, and one edge came 17 to 23 ns late.
+- In a slow run at tt, -40 C a decision right at 0.30 V made the kick-back
+  cross vc twice and the bench read 332 %. It now takes the first crossing
+  after each turn of the ramp.
+
+A 4 fF capacitor from o2 to the mirror diode, with the tail at 3.5 units and
+the second-stage device at 0.3 um, brought the share to 1.0 to 3.4 % and the
+fixed part to 3.1 to 5.1 % at 2.9 uA more enabled current at tt, 1.20 V,
+-40 C. The rest of the gain is an early trip that scales with the ramp, so
+it does not move the ratio. The supply shift at tt, 27 C rose from 0.11 to
+0.37 %, because the capacitor's charge scales with the supply.
+
+A fourteen-unit bank showed about 0.22 of ratio per unit, so the bank was
+centred with thirteen units and one square unit at 0.63 of the unit area
+(13.63 units in all). The ratio on the extracted core is then 3.92 to 4.08
+at every corner and passive crossing; the schematic, without the core's
+wiring on vc, reads 4.11 to 4.22. The frequencies at tt, 1.20 V, 27 C moved
+from 1.867 to 1.930 MHz (fast) and from 0.517 to 0.483 MHz (slow) on the
+extracted core, and the trim curvature was fitted again (``make
+calibration``, c0 from -23.41 to -25.31).
