@@ -464,10 +464,30 @@ its first high phase is a runt. The first full period ends 1.51 us after
 enable, 1.51 us after the restart and 2.68 us after the end of the ramp, and
 the period is settled 2.88 us after enable.
 
-The supported start conditions are an enable from power-down, a restart
-after a power-down of 4 us or more, and a supply ramp of 5 us with en high.
-Slower supply ramps are not covered: the latch's arming follows the ramp's
-slope (design review, section 7, Z1).
+The supported start conditions are listed below, each with the runs that
+show it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Runs
+   * - Enable from power-down, and a restart after a power-down of 4 us or
+       more
+     - start bench rows, every corner at -40, 27 and 125 C; refstart on
+       1000 mismatch samples (section 10.1)
+   * - Supply ramp of 1 us to 10 ms with en high, the supply starting from
+       0 V
+     - start_ramp and start_slow_ramp rows; ``make ramps`` (section 10.5)
+   * - Supply off for 1 ms after a run and back in 5 to 300 us, en high
+     - ``make ramps`` cycle runs at ss and sf, 1.08 V, -40 and -20 C
+   * - en rising at any time after the supply, en low for 50 ns to 5 us
+       around the end of a ramp, dips of the supply to 0.3 to 0.9 V, ramps
+       that stall or turn back
+     - the review runs of the design review, section 8, on the schematic
+       with an earlier sizing of the start-up (keeper 8 um, latch pull-up
+       20 um, 100 fF arming capacitor and a level device in the sense);
+       not repeated on the final sizing
 
 .. image:: img/startup.png
 
@@ -844,6 +864,111 @@ The start and idd columns come from a second run of those two benches
 alone, after they were changed (design notes, sections 9.3 and 9.4), on
 the same circuits. The power-down current settles only when hot, so the
 cold crossings give none.
+
+10.5 Supply ramps
+-----------------
+
+``make ramps`` runs the core with its macro loads through supply ramps of
+1 us to 10 ms with en high, at ss, 1.08 V, tt, 1.20 V, ff, 1.32 V and sf and
+fs at 1.08 V, at -40, -20, 0, 27, 85 and 125 C, on the schematic core and on
+the extracted core. Each run holds a second core on a steady supply, and
+gives the time from the end of the ramp until the ramped core's current
+stays within 10 % of the steady one's. The whole macro runs the 1, 5 and
+50 us ramps and gives the end of its first full output period after the end
+of the ramp, as the start bench does. The core also runs through a power
+cycle at the cold end: a run, 1 ms at 0 V, then a ramp of 5 to 300 us. All
+572 runs came within the goal of 20 us (circuits digest dfae6f8ea4ee). The
+worst times were 2.05 us for the schematic core, 2.27 us for the extracted
+core, 3.20 and 3.16 us for the whole macro (fs, 1.08 V, 125 C, 1 us ramp)
+and 0.62 us after a power cycle. A time of 0.00 means that the current was
+already within 10 % when the ramp ended.
+
+The extracted core's times to within 10 %, in us, are listed below.
+
+.. code-block:: none
+
+   corner     temp_c  1 us  5 us  50 us  500 us  5000 us  10000 us
+   ss 1.08 V  -40     2.26  1.63  0.00   0.00    0.00     0.00
+   ss 1.08 V  -20     2.27  1.59  0.00   0.00    0.00     0.00
+   ss 1.08 V  0       2.26  1.54  0.00   0.00    0.00     0.00
+   ss 1.08 V  27      2.19  1.41  0.00   0.00    0.00     0.00
+   ss 1.08 V  85      1.77  0.77  0.00   0.00    0.00     0.00
+   ss 1.08 V  125     1.46  0.00  0.00   0.00    0.00     0.00
+   tt 1.2 V   -40     1.41  0.42  0.00   0.00    0.00     0.00
+   tt 1.2 V   -20     1.41  0.38  0.00   0.00    0.00     0.00
+   tt 1.2 V   0       1.39  0.34  0.00   0.00    0.00     0.00
+   tt 1.2 V   27      1.34  0.21  0.00   0.00    0.00     0.00
+   tt 1.2 V   85      1.16  0.00  0.00   0.00    0.00     0.00
+   tt 1.2 V   125     1.03  0.00  0.00   0.00    0.00     0.00
+   ff 1.32 V  -40     0.88  0.00  0.00   0.00    0.00     0.00
+   ff 1.32 V  -20     0.87  0.00  0.00   0.00    0.00     0.00
+   ff 1.32 V  0       0.80  0.00  0.00   0.00    0.00     0.00
+   ff 1.32 V  27      0.76  0.00  0.00   0.00    0.00     0.00
+   ff 1.32 V  85      0.64  0.00  0.00   0.00    0.00     0.00
+   ff 1.32 V  125     0.00  0.11  0.00   0.00    0.00     0.00
+   sf 1.08 V  -40     1.80  0.94  0.00   0.00    0.00     0.00
+   sf 1.08 V  -20     1.79  0.90  0.00   0.00    0.00     0.00
+   sf 1.08 V  0       1.76  0.83  0.00   0.00    0.00     0.00
+   sf 1.08 V  27      1.65  0.66  0.00   0.00    0.00     0.00
+   sf 1.08 V  85      1.32  0.00  0.00   0.00    0.00     0.00
+   sf 1.08 V  125     1.12  0.00  0.00   0.00    0.00     0.00
+   fs 1.08 V  -40     1.68  0.77  0.00   0.00    0.00     0.00
+   fs 1.08 V  -20     1.68  0.74  0.00   0.00    0.00     0.00
+   fs 1.08 V  0       1.66  0.69  0.00   0.00    0.00     0.00
+   fs 1.08 V  27      1.60  0.57  0.00   0.00    0.00     0.00
+   fs 1.08 V  85      1.41  0.00  0.00   0.00    0.00     0.00
+   fs 1.08 V  125     1.21  0.00  0.00   0.00    0.00     0.00
+
+The whole macro's first full period on the extracted core, in us after the
+end of the ramp, is listed below.
+
+.. code-block:: none
+
+   corner     temp_c  1 us  5 us  50 us
+   ss 1.08 V  -40     2.85  2.21  0.46
+   ss 1.08 V  -20     2.89  2.21  0.74
+   ss 1.08 V  0       2.91  2.19  0.76
+   ss 1.08 V  27      2.90  2.12  0.79
+   ss 1.08 V  85      2.66  1.71  1.00
+   ss 1.08 V  125     2.56  0.83  1.02
+   tt 1.2 V   -40     1.98  0.99  0.57
+   tt 1.2 V   -20     2.02  1.00  0.70
+   tt 1.2 V   0       2.05  1.00  0.73
+   tt 1.2 V   27      2.07  0.95  0.59
+   tt 1.2 V   85      2.17  1.30  1.12
+   tt 1.2 V   125     2.46  1.01  1.44
+   ff 1.32 V  -40     1.44  0.52  0.76
+   ff 1.32 V  -20     1.49  0.56  0.54
+   ff 1.32 V  0       1.54  0.59  0.67
+   ff 1.32 V  27      1.62  0.60  0.80
+   ff 1.32 V  85      2.04  1.43  1.22
+   ff 1.32 V  125     2.81  2.62  1.90
+   sf 1.08 V  -40     2.31  1.45  0.74
+   sf 1.08 V  -20     2.33  1.44  0.43
+   sf 1.08 V  0       2.33  1.40  0.67
+   sf 1.08 V  27      2.27  1.29  0.84
+   sf 1.08 V  85      2.13  0.74  0.84
+   sf 1.08 V  125     2.17  1.41  0.81
+   fs 1.08 V  -40     2.31  1.42  0.83
+   fs 1.08 V  -20     2.37  1.44  0.61
+   fs 1.08 V  0       2.41  1.45  0.68
+   fs 1.08 V  27      2.45  1.43  0.99
+   fs 1.08 V  85      2.63  1.08  1.34
+   fs 1.08 V  125     3.16  1.99  2.02
+
+The power cycles on the extracted core, in us after the end of the ramp back,
+are listed below.
+
+.. code-block:: none
+
+   corner     temp_c  5 us  30 us  100 us  300 us
+   ss 1.08 V  -40     0.57  0.00   0.00    0.00
+   ss 1.08 V  -20     0.62  0.00   0.00    0.00
+   sf 1.08 V  -40     0.56  0.00   0.00    0.00
+   sf 1.08 V  -20     0.56  0.00   0.00    0.00
+
+The schematic core's tables are in build/design/ramps/table.txt after the
+run; their worst values are given above.
 
 11 Unmet items
 ==============
