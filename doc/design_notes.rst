@@ -1105,6 +1105,11 @@ benches/refstart.sp`` and the review's power-cycle decks):
   power-cycle case fell to 16.5 us.
 - Ramp runs of 10 ms stalled the step control on the enable inverter with a
   1 us step cap. The ramp decks cap the step at 0.5 us.
+- With a second start-up fault the sign-off built two faulted layouts at
+  once, and one build stopped in the kit's PyCell library, which writes and
+  removes its preprocessed modules under fixed names in /tmp (clean-clone
+  ``.ci/run`` of commit ac6a86d). layout/tf_core.py now gives the library a
+  temp folder of its own; four builds at once gave the same GDS.
 
 10.5 Where the start-up is still needed
 ---------------------------------------

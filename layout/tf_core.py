@@ -3,12 +3,21 @@
 # tf_core.py    drawn reference core with its start-up
 # ----------------------------------------------------------------------------
 # usage: tf_core.py GDS
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 PYCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [str(PYCELLS), str(PYCELLS / "pycell4klayout-api/source/python")]
+
+# The kit's PyCell library writes its preprocessed modules under fixed names
+# in the temp folder and removes them, so two builds at once (the sign-off's
+# fault builds) removed each other's files. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="tf_core_pycells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import pya               # noqa: E402,F401  the kit's PCell code imports pya
 import klayout.db as db  # noqa: E402
