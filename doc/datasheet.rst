@@ -171,9 +171,13 @@ the 20 ns clock.
 4 Characteristics
 =================
 
-The figures below come from the sign-off run of a clean-clone ``.ci/run`` on
-commit c32770b (``make test``, which runs ``signoff run
-signoff/tempfreq.toml``). In every row the core is the netlist extracted from
+The tables of this section come from the sign-off run of a clean-clone
+``.ci/run`` on commit c32770b (``make test``, which runs ``signoff run
+signoff/tempfreq.toml``), before the start-up, the cascode bias, the
+comparator and the slow bank of design notes, sections 10 and 11 changed;
+they have not been redrawn for the present circuit. The worst figure of
+every row on commit d153596 is given in the README, section 2, and the
+curves of this section and of section 6 come from that run. In every row the core is the netlist extracted from
 its layout; the divider, capacitor and comparator are schematics with
 estimated wire loads, and the counter is the RTL in Icarus. The corners are
 typical (tt, 1.20 V, typical passives), slow (ss, 1.08 V, wcs passives) and
@@ -456,13 +460,15 @@ period stays within 1 % of it. Each run stops once three periods have
 stayed within 1 %.
 
 The curves below are the start bench's waveforms at the fast corner (ff,
-1.32 V, 125 C, extracted core, sign-off run of commit c32770b). The upper
-panel shows an enable, a power-down after the output has settled and a
-restart 4 us later, the lower one a 5 us supply ramp with en high. The
-output rises at enable, because vc starts below the lower threshold, and
-its first high phase is a runt. The first full period ends 1.51 us after
-enable, 1.51 us after the restart and 2.68 us after the end of the ramp, and
-the period is settled 2.88 us after enable.
+1.32 V, 125 C, extracted core, sign-off run of a clean-clone ``.ci/run`` on
+commit d153596). The upper panel shows an enable, a power-down after the
+output has settled and a restart 4 us later, the lower one a 5 us supply
+ramp with en high. The output rises at enable, because vc starts below the
+lower threshold, and its first high phase is a runt. The first full period
+ends 2.80 us after enable, 2.78 us after the restart and 2.62 us after the
+end of the ramp, and the period is settled 4.15 us after enable. The weaker
+actuator of the present start-up made the first two 1.3 us longer than on
+commit c32770b.
 
 The supported start conditions are listed below, each with the runs that
 show it.
@@ -519,7 +525,7 @@ project; the fast corner's frequency falls steeply above 100 C (design
 notes, section 8.4), so the error there can be larger than at the seven.
 
 The curves below come from the trim bench of the sign-off run of commit
-c32770b (extracted core). The frequencies at both speeds come from the ratio
+d153596 (extracted core). The frequencies at both speeds come from the ratio
 bench of the same run.
 
 .. image:: img/frequency.png

@@ -47,7 +47,7 @@ the macro simulates its extracted netlist.
 ## 2 Results
 
 The figures below come from a clean-clone run of `.ci/run` on commit
-c32770b, which runs `make test`: `signoff run signoff/tf_core.toml` (the
+d153596, which runs `make test`: `signoff run signoff/tf_core.toml` (the
 drawn core) and `signoff run signoff/tempfreq.toml` (the macro). In every row
 of the macro tf_core is the netlist extracted from its layout, and tf_div,
 tf_cap and tf_comp are schematics with estimated wire loads. The sign-off's
@@ -58,26 +58,28 @@ value over the corners and temperatures of its row; the corners are tt at
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| freq_fast_typ | 1.8 to 2.2 MHz | 1.885 MHz | typical, 27 C | met |
-| freq_slow_typ | 0.45 to 0.55 MHz | 0.518 MHz | typical, 27 C | met |
-| freq_range | 0.2 to 12 MHz | 0.720 to 2.42 MHz | fast, 125 C | met |
-| ratio | 3.6 to 4.4 | 3.610 to 3.664 | fast, -40 C | met |
-| supply_shift | at most 2 % | 0.96 % | fast, 27 C | met |
-| supply_shift_extremes (own row) | at most 2 % | 0.88 % | fast, -40 C | met |
-| start_enable | at most 20 us | 1.51 us | fast, 125 C | met |
-| start_restart | at most 20 us | 1.51 us | fast, 125 C | met |
-| start_ramp | at most 20 us | 3.34 us | slow, -40 C | met |
-| start_settle (own row) | at most 20 us | 3.34 us | slow, -40 C | met |
+| freq_fast_typ | 1.8 to 2.2 MHz | 1.930 MHz | typical, 27 C | met |
+| freq_slow_typ | 0.45 to 0.55 MHz | 0.483 MHz | typical, 27 C | met |
+| freq_range | 0.2 to 12 MHz | 0.733 to 2.47 MHz | fast, 125 C | met |
+| ratio | 3.6 to 4.4 | 3.949 to 4.034 | fast, -40 C | met |
+| ratio_crossing_low and _high (own rows) | 3.6 to 4.4 | 3.925 to 4.075 | sf, 1.32 V, -40 C, bcs | met |
+| supply_shift | at most 2 % | 0.99 % | fast, 27 C | met |
+| supply_shift_extremes (own row) | at most 2 % | 0.91 % | fast, -40 C | met |
+| start_enable | at most 20 us | 3.91 us | slow, 125 C | met |
+| start_restart | at most 20 us | 3.79 us | slow, 125 C | met |
+| start_ramp | at most 20 us | 2.62 us | fast, 125 C | met |
+| start_settle (own row) | at most 20 us | 4.66 us | slow, 125 C | met |
+| start_slow_ramp (own row) | at most 10 % | 0.0001 % | fast, 27 C | met |
 | start_mismatch | none of 100 samples fails to start or restart | none of 200 | slow, -40 and 125 C | met |
-| ref_loop_gain | at most 0.8 | 0.536 | fast, 125 C | met |
-| idd_on | at most 40 uA | 27.6 uA | typical, 27 C | met |
-| idd_on_temp (own row) | at most 40 uA | 33.6 uA | typical, -40 C | met |
-| idd_pd | at most 250 nA | 112 nA | fast, 125 C | met |
-| trim_error | at most 3 C | 1.29 C (0.71 C slow, 0.38 C typical) | fast | met |
-| trim_error_stretch | at most 1.5 C | 1.29 C | fast | stretch, met |
-| freq_sigma | at most 1.5 % | 1.59 % | typical, 30 samples | stretch, missed |
-| model_error | at most 3 % | 1.00 % | fast | met |
-| model_freq_typ (own row) | 1.8 to 2.2 MHz | 1.901 MHz | typical, 27 C | met |
+| ref_loop_gain | at most 0.8 | 0.534 | fast, 125 C | met |
+| idd_on | at most 40 uA | 26.7 uA | typical, 27 C | met |
+| idd_on_temp (own row) | at most 40 uA | 33.5 uA | typical, -40 C | met |
+| idd_pd | at most 250 nA | 155 nA | fast, 125 C | met |
+| trim_error | at most 3 C | 1.51 C (0.72 C slow, 0.49 C typical) | fast | met |
+| trim_error_stretch | at most 1.5 C | 1.51 C | fast | stretch, missed |
+| freq_sigma | at most 1.5 % | 1.58 % | typical, 30 samples | stretch, missed |
+| model_error | at most 3 % | 1.16 % | typical | met |
+| model_freq_typ (own row) | 1.8 to 2.2 MHz | 1.949 MHz | typical, 27 C | met |
 | code_error | at most 1 count | 0 counts | all three corners | met |
 | counter_bench | 0 failures | 0 | nine cases | met |
 | counter_reset | 0 unknown outputs | 0 | 4,160 cycles | met |
@@ -85,30 +87,31 @@ value over the corners and temperatures of its row; the corners are tt at
 | flow_setup_slack | at least 0 ns | 8.75 ns | slow and fast, 5 % derate | met |
 | flow_hold_slack | at least 0 ns | 0.110 ns | slow and fast, 5 % derate | met |
 
-Both configurations sign off with SIGNOFF PASS. The drawn core
-(signoff/tf_core.toml) passes DRC and LVS, its extracted loop gain is 0.536
-at fast, 125 C, and its area is 17,976 um2. `make kitrules` gives 10.47 um
-as the largest distance from N+ outside a well to a substrate tie (LU.b, at
-most 20 um), and no wide line on Metal1 to Metal5 or TopMetal2 has a
-neighbour closer than its rule. The four planted faults fail as they must: a
-start-up that pulls only the mirror gate fails start_restart, a patch that
-swaps the drain nets of a mirror unit and the bias device fails lvs, a
-divider tap moved by one unit fails freq_fast_typ and the model's own row,
-and a counter that counts both edges fails counter_bench. The stretch row
-freq_sigma is missed by 0.09 %.
+The drawn core (signoff/tf_core.toml) signs off with SIGNOFF PASS: it
+passes DRC and LVS, its extracted loop gain is 0.534 at fast, 125 C, its
+area is 19,560 um2, and the planted layout fault (the drain nets of a mirror
+unit and the bias device swapped) fails lvs. The macro ends SIGNOFF OPEN:
+every row is met, and four of its five planted faults fail as they must (a
+start-up that pulls only the mirror gate fails start_restart, a divider tap
+moved by one unit fails freq_fast_typ and the model's own row, and a counter
+that counts both edges fails counter_bench). The fifth, a start-up at its
+earlier sizes that flips on the actuator's own current, is not caught by
+start_slow_ramp and is listed in signoff/pending: with the present bias the
+reference no longer holds its zero state through a slow ramp except at the
+cold end, where the latch arms anyway (design notes, section 10.5). The two
+stretch rows are missed by 0.01 C and 0.08 %.
 
 A first full period counts only when both its phases are at least half of
-the settled ones, so a runt after a start is never taken for a period; this
-moved the start figures at the fast corner from about 0.3 us to 1.5 us. The
-design runs outside CI (datasheet, section 10) give a trim error of at most
-1.32 C at every process corner and supply, none of 1,000 mismatch samples
-failing to start or restart, and one figure missed at a crossing: the speed
-ratio is 3.587 at ss, 1.08 V, -40 C with bcs passives. That case and the
-design targets not reached are listed in signoff/pending, which the
-sign-off does not judge. The curves below are from the ratio, trim and
-start benches of the same run, written by `scripts/plot-datasheet`; the
-layout plot is written by `scripts/plot-layout`. doc/datasheet.rst holds the
-figures at each corner.
+the settled ones, so a runt after a start is never taken for a period. The
+design runs outside CI (datasheet, section 10) give none of 1,000 mismatch
+samples failing to start or restart, and every one of 572 supply-ramp and
+power-cycle runs (ramps of 1 us to 10 ms, -40 to 125 C, five corners,
+schematic and extracted) back within 3.2 us of the end of the ramp. The
+design targets not reached are listed in signoff/pending, which the sign-off
+does not judge. The curves below are from the ratio, trim and start benches
+of the same run, written by `scripts/plot-datasheet`; the layout plot is
+written by `scripts/plot-layout`. doc/datasheet.rst holds the figures at
+each corner.
 
 ![Output frequency](doc/img/frequency.png)
 ![Error after trim](doc/img/trim_error.png)
@@ -154,13 +157,12 @@ it, and the models are the ones in `$PDK_ROOT/ihp-sg13g2`.
 `scripts/plot-datasheet` also needs matplotlib. CI installs what it needs,
 runs `make sim` in a fresh clone of its own, then runs the unit tests, draws
 the core and signs off both configurations, and prints the CPU and wall time
-of `make test` last. On the clean clone of commit c32770b, with an empty
-HOME on 8 cores, `make test` took 5,557 s of CPU (user and system) and
-15 min 24 s of wall time, and the whole `.ci/run` 15 min 26 s, against a
-budget of 7,500 s and 20 minutes. A second clean-clone run on commit
-e3ae68a, after only the documents and signoff/pending had changed, took
-5,544 s and 13 min 49 s, again with SIGNOFF PASS on both configurations.
-Later additions must fit within the same budget. A clean-clone run of commit e46726b, with the benches as they were,
+of `make test` last. On the clean clone of commit d153596, with an empty
+HOME on 8 cores and nothing else running, `make test` took 5,741 s of CPU
+(user and system) and 15 min 2 s of wall time, and the whole `.ci/run`
+15 min 4 s, against a budget of 7,500 s and 20 minutes; `make sim` on its
+fresh clone printed 1.9301 and 0.48312 MHz. Later additions must fit within
+the same budget. A clean-clone run of commit e46726b, with the benches as they were,
 took 231 min of user CPU (design review, section 7); each bench now
 simulates only what its rows read and stops once its figure is known
 (design notes, section 9).
