@@ -10,9 +10,9 @@ xinvn2  enb   en    ninvn vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg s
 xinvn1  ninvn en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ logic, off leg stacked
 
 * Sense and keeper
-* The latch flips only when the sense carries more than the keeper, about
-* twice what the actuator alone forces through the mirror, so the loop must
-* carry the rest.
+* The latch flips only when the sense carries more than the keeper, 1.1 to
+* 2.1 times what the actuator alone forces through the mirror, so the loop
+* must carry the rest.
 xsense  s     e     sn    vss  sg13_lv_nmos w=8u l=8u ng=2   $ copy of the sink diode, sinks the branch current once it flows
 xsensc  sn    c     vss   vss  sg13_lv_nmos w=32u l=2u ng=8  $ on at c = 0.19 V when hot, off at c = 0
 xkeep   s     sb    vdd   vdd  sg13_lv_pmos w=0.15u l=12u    $ 1.1 to 2.1 times the actuator's current over the corners
@@ -34,7 +34,7 @@ xra2    s     en    ra    vdd  sg13_lv_pmos w=0.3u l=0.13u    $ stacked, leaks i
 * leaves the cascodes off and the reference does not restart. The long legs
 * sit at VGS = 0 while the reference runs and leak about 13 nA at ff, 125 C,
 * so each has a short s-gated device in series that blocks that leakage.
-xaa1    a     s     aa1   vss  sg13_lv_nmos w=0.15u l=80u    $ 0.3 to 1 uA, under the branch current at every corner
+xaa1    a     s     aa1   vss  sg13_lv_nmos w=0.15u l=80u    $ 0.15 to 0.5 uA, under the branch current at every corner
 xaa3    aa1   s     aa    vss  sg13_lv_nmos w=0.15u l=0.13u  $ short, high VT blocks leakage when s is low
 xaa2    aa    en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u    $ opens the actuator in power-down
 xab1    b     s     ab1   vss  sg13_lv_nmos w=0.15u l=2u     $ long, pulls b toward mid-supply only

@@ -435,7 +435,8 @@ copy of the reference current from the latch node once current flows and
 the pair's gate has risen. Both are off while the reference sits in its zero
 state and in power-down. While the reference is off the latch holds the
 actuator on, which pulls the mirror gate through a long device that forces
-0.1 to 1 uA, less than the running current at every corner, and the cascode
+0.15 to 0.5 uA at 1.08 to 1.32 V, less than the running current at every
+corner, and the cascode
 gate toward mid-supply. The keeper carries 1.1 to 2.1 times the actuator's
 current, so the latch flips only once the loop itself carries more than the
 actuator forces. Then the keeper turns off and the start-up draws only

@@ -992,7 +992,8 @@ once the reference is up:
 
 - **Flip gated on the loop's own current.** The latch flips when the sense
   sinks more than the keeper supplies. The actuator on the mirror gate a is
-  now a long device that forces 0.1 to 1 uA, under the running mirror
+  now a long device that forces 0.15 to 0.5 uA at 1.08 to 1.32 V, under the
+running mirror
   current at every corner, and the keeper (0.15 by 12 um) carries 1.1 to
   2.1 times the actuator's current. A mirror that carries only what the
   actuator forces cannot flip the latch, so the flip waits for M1 to carry
