@@ -703,10 +703,11 @@ Metal1, none on the others).
 10 Design runs
 ==============
 
-These runs are make targets outside CI. Sections 10.2 to 10.4 ran on the
+These runs are make targets outside CI. Sections 10.3 and 10.4 ran on the
 extracted core of commit e46726b (circuits digest 6f5d1bb21251) and have not
-been repeated on the present reference; sections 10.1 and 10.5 ran on the
-present start-up and bias.
+been repeated on the present circuit; sections 10.1, 10.2 and 10.5 ran on
+the present start-up, bias, comparator and bank (10.1 before the comparator
+and bank changed, which its bench does not contain).
 
 10.1 Start-up under mismatch
 ----------------------------
@@ -731,8 +732,11 @@ start-up took up to 3.94 and 0.62 us on the previous reference.
 
 ``make trim-supplies`` runs the trim bench at each process corner with its
 passives at 1.08, 1.20 and 1.32 V, each case trimmed at its own supply. The
-trim error in C is listed below. Every case is within the specification's
-3 C and within the 1.5 C of the stretch row.
+trim error in C is listed below (extracted core, circuits digest
+66fbafc15e41, the present circuit). Every case is within the
+specification's 3 C. The fast corner at 1.32 V, the sign-off's own case,
+misses the 1.5 C of the stretch row by 0.011 C. The run of commit e46726b
+gave 1.322 C at worst.
 
 .. list-table::
    :header-rows: 1
@@ -744,19 +748,19 @@ trim error in C is listed below. Every case is within the specification's
      - 1.32 V
    * - tt
      - typ
-     - 0.514
-     - 0.377
-     - 0.509
+     - 0.467
+     - 0.490
+     - 0.461
    * - ss
      - wcs
-     - 0.710
-     - 0.691
-     - 0.861
+     - 0.721
+     - 0.694
+     - 0.912
    * - ff
      - bcs
-     - 1.209
-     - 1.322
-     - 1.294
+     - 1.363
+     - 1.454
+     - 1.511
 
 10.3 Trim under mismatch
 ------------------------

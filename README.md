@@ -161,8 +161,11 @@ of `make test` last. On the clean clone of commit d153596, with an empty
 HOME on 8 cores and nothing else running, `make test` took 5,741 s of CPU
 (user and system) and 15 min 2 s of wall time, and the whole `.ci/run`
 15 min 4 s, against a budget of 7,500 s and 20 minutes; `make sim` on its
-fresh clone printed 1.9301 and 0.48312 MHz. Later additions must fit within
-the same budget. A clean-clone run of commit e46726b, with the benches as they were,
+fresh clone printed 1.9301 and 0.48312 MHz. A second clean-clone run, on
+commit a3bebbc after comments and fault patches had changed, gave the same
+verdicts and figures; with a design run of four ngspice processes beside it,
+`make test` took 6,055 s of CPU and 19 min 2 s. Later additions must fit
+within the same budget. A clean-clone run of commit e46726b, with the benches as they were,
 took 231 min of user CPU (design review, section 7); each bench now
 simulates only what its rows read and stops once its figure is known
 (design notes, section 9).
