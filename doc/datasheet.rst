@@ -504,10 +504,10 @@ show it.
 Temperature is T = a + b x + c x^2 with x the code of the 2^16-cycle window
 (1.31 ms). The two trim points, -40 C and 125 C, fix a and b. The curvature
 is a constant over the span between the two trim codes, c = c0 / (x_low -
-x_high)^2, so it does not depend on the part's frequency scale. c0 = -23.41
+x_high)^2, so it does not depend on the part's frequency scale. c0 = -25.31
 in calibration/curvature.json is fitted by ``make calibration`` on runs of
 the macro with the extracted core at sf and fs, at 1.08, 1.20 and 1.32 V, by
-minimising the worst trim error over those six runs (0.66 C on them). No
+minimising the worst trim error over those six runs (0.55 C on them). No
 trim row runs at sf or fs. The trim bench forms each code with both floor
 and ceiling of f times the window and keeps the worse error.
 
@@ -574,9 +574,12 @@ model bench (benches/model.py, ``make model``). Each is listed below.
      - tf_comp with its divider and the core's bias current, vc ramped at
        the slope of Ic and Id on each speed's C
 
-The model's defaults are the typical corner's terms. The bench prints the
-terms at -40 C and 125 C, listed below for the sign-off run of commit
-dafbc8d.
+The model's defaults are the typical corner's terms from the sign-off run
+of commit dafbc8d, before the comparator and the slow bank changed. The
+model bench compares the fast speed alone. With the defaults the slow speed
+fails to track the transistors and runs fast, because their slow
+capacitance (13.30 pF) predates the present 14.65 pF bank. The bench prints
+the terms at -40 C and 125 C, listed below for that run.
 
 .. list-table::
    :header-rows: 1
